@@ -1,0 +1,22 @@
+* agreement: HRR3 and HRR5 of the whole receiver at one mismatch sample
+.include receiver_rig.inc
+
+.param flo=433.92e6
+.param t_a=85n gap=40n ramp=2n
+.param t_b={t_a+tw+gap}
+
+* window A: harmonic tones, B: wanted band
+venv_a env_a 0 pwl(0 1 {t_a+tw} 1 {t_a+tw+ramp} 0)
+venv_1 env_1 0 pwl(0 0 {t_a+tw} 0 {t_a+tw+ramp} 1)
+venv_b env_b 0 pwl(0 0 {t_a+tw} 0 {t_a+tw+ramp} 1)
+venv_c env_c 0 0
+
+.csparam stim_t_a={t_a}
+.csparam stim_t_b={t_b}
+
+.tran 2p {t_b+tw+0.5n} 0 4p
+.control
+run
+write agreement.raw v(ioutp) v(ioutn) v(qoutp) v(qoutn)
+print stim_flo stim_a_want stim_a_harm stim_t_a stim_t_b
+.endc

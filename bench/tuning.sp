@@ -1,0 +1,20 @@
+* tuning: gain of the whole receiver at one LO frequency
+.include receiver_rig.inc
+
+.param flo=433.92e6
+.param t_b=85n
+
+* wanted tone alone
+venv_a env_a 0 0
+venv_1 env_1 0 1
+venv_b env_b 0 0
+venv_c env_c 0 0
+
+.csparam stim_t_b={t_b}
+
+.tran 2p {t_b+tw+0.5n} 0 4p
+.control
+run
+write tuning.raw v(ioutp) v(ioutn) v(qoutp) v(qoutn)
+print stim_flo stim_a_want stim_t_b
+.endc

@@ -1,0 +1,265 @@
+* moulin-rx lo_core: divide-by-8 one-hot ring with preset retimer, LO drivers and switch array
+
+.subckt lo_core CLKP CLKN PRESET AP AN BP BN CP CN IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 RING VDD VSS
+
+* clock and preset
+xreceiver CLKP CLKN CLK CLKB VDD VSS clock_receiver
+xretimer PRESET CLK SET SETB VDD VSS preset_retimer
+
+* one-hot ring
+* every stage holds the token inverted on its master node. the preset pair on that node
+* pulls it low in stage 0 and high in the other stages. the idle device of each pair
+* stays in place so that the eight stages load alike.
+xstage0 q7 SET VDD CLK CLKB q0 VDD VSS ring_flop
+xstage1 q0 VSS SETB CLK CLKB q1 VDD VSS ring_flop
+xstage2 q1 VSS SETB CLK CLKB q2 VDD VSS ring_flop
+xstage3 q2 VSS SETB CLK CLKB q3 VDD VSS ring_flop
+xstage4 q3 VSS SETB CLK CLKB q4 VDD VSS ring_flop
+xstage5 q4 VSS SETB CLK CLKB q5 VDD VSS ring_flop
+xstage6 q5 VSS SETB CLK CLKB q6 VDD VSS ring_flop
+xstage7 q6 VSS SETB CLK CLKB q7 VDD VSS ring_flop
+
+* lo drivers
+xdriver0 q0 lo0 tap0 VDD VSS lo_driver
+xdriver1 q1 lo1 tap1 VDD VSS lo_driver
+xdriver2 q2 lo2 tap2 VDD VSS lo_driver
+xdriver3 q3 lo3 tap3 VDD VSS lo_driver
+xdriver4 q4 lo4 tap4 VDD VSS lo_driver
+xdriver5 q5 lo5 tap5 VDD VSS lo_driver
+xdriver6 q6 lo6 tap6 VDD VSS lo_driver
+xdriver7 q7 lo7 tap7 VDD VSS lo_driver
+
+* ring monitor
+xmonitor tap0 SET RING VDD VSS ring_divider
+
+* mixer, phase s: a to in(s-1), b to in(s), c to in(s+1), inverted inputs four slots on
+xmixer0 lo0 AP AN BP BN CP CN IN7 IN3 IN0 IN4 IN1 IN5 VSS switch_phase
+xmixer1 lo1 AP AN BP BN CP CN IN0 IN4 IN1 IN5 IN2 IN6 VSS switch_phase
+xmixer2 lo2 AP AN BP BN CP CN IN1 IN5 IN2 IN6 IN3 IN7 VSS switch_phase
+xmixer3 lo3 AP AN BP BN CP CN IN2 IN6 IN3 IN7 IN4 IN0 VSS switch_phase
+xmixer4 lo4 AP AN BP BN CP CN IN3 IN7 IN4 IN0 IN5 IN1 VSS switch_phase
+xmixer5 lo5 AP AN BP BN CP CN IN4 IN0 IN5 IN1 IN6 IN2 VSS switch_phase
+xmixer6 lo6 AP AN BP BN CP CN IN5 IN1 IN6 IN2 IN7 IN3 VSS switch_phase
+xmixer7 lo7 AP AN BP BN CP CN IN6 IN2 IN7 IN3 IN0 IN4 VSS switch_phase
+
+* estimated wire loads
+xwire_clk CLK VSS cparasitic c=40f
+xwire_clkb CLKB VSS cparasitic c=40f
+xwire_set SET VSS cparasitic c=20f
+xwire_setb SETB VSS cparasitic c=20f
+xwire_lo0 lo0 VSS cparasitic c=30f
+xwire_lo1 lo1 VSS cparasitic c=30f
+xwire_lo2 lo2 VSS cparasitic c=30f
+xwire_lo3 lo3 VSS cparasitic c=30f
+xwire_lo4 lo4 VSS cparasitic c=30f
+xwire_lo5 lo5 VSS cparasitic c=30f
+xwire_lo6 lo6 VSS cparasitic c=30f
+xwire_lo7 lo7 VSS cparasitic c=30f
+
+.ends lo_core
+
+
+.subckt clock_receiver CLKP CLKN CLK CLKB VDD VSS
+
+* termination and coupling
+xterm CLKP CLKN VSS rppd w=4u l=1.3u b=0  $ 100 ohm differential
+xcoupp CLKP xp cap_cmim w=12u l=12u  $ 0.22 pF, ten times the pair input
+xcoupn CLKN xn cap_cmim w=12u l=12u  $ same as the other side
+
+* input pair bias, 0.85 of the supply
+* the pair gates sit high because the ss corner leaves an inverter at its trip point
+* with too little overdrive to gain at 3.5 GHz.
+xbiasa VDD vb VSS rppd w=0.5u l=20u b=0  $ 10 kohm, top of the divider
+xbiasb vb VSS VSS rppd w=0.5u l=110u b=0  $ 57 kohm, sets 0.85 of the supply
+xgbp xp vb VSS rppd w=0.5u l=50u b=0  $ 25 kohm, corner far below the clock with the coupling
+xgbn xn vb VSS rppd w=0.5u l=50u b=0  $ same as the other side
+
+* resistively loaded input pair
+xpairp yp xp tail VSS sg13_lv_nmos w=8u l=0.13u ng=4  $ wide for gm at the 1 mA tail
+xpairn yn xn tail VSS sg13_lv_nmos w=8u l=0.13u ng=4  $ same as the other side
+xtail tail VSS VSS rppd w=2u l=2u b=0  $ about 1 mA from the pair sources
+xloadp VDD yp VSS rppd w=2u l=9u b=0  $ 1.2 kohm, about 0.5 V swing per side at ss_hot
+xloadn VDD yn VSS rppd w=2u l=9u b=0  $ same as the other side
+
+* second stage, ac-coupled and self-biased
+xcoup2p yp sp cap_cmim w=8u l=8u  $ 0.1 pF, three times the stage input
+xcoup2n yn sn cap_cmim w=8u l=8u  $ same as the other side
+xfb2p sp zp VSS rppd w=0.5u l=25u b=0  $ 12.5 kohm, bias settles within a few ns
+xfb2n sn zn VSS rppd w=0.5u l=25u b=0  $ same as the other side
+xsecpn zp sp VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2  $ fanout of one into the third stage
+xsecpp zp sp VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2  $ twice the nmos, trip near mid-supply
+xsecnn zn sn VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2  $ same as the other side
+xsecnp zn sn VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2  $ same as the other side
+
+* third stage, ac-coupled and self-biased
+xcoup3p zp tp cap_cmim w=8u l=8u  $ 0.1 pF, three times the stage input
+xcoup3n zn tn cap_cmim w=8u l=8u  $ same as the other side
+xfb3p tp up VSS rppd w=0.5u l=25u b=0  $ 12.5 kohm, as in the second stage
+xfb3n tn un VSS rppd w=0.5u l=25u b=0  $ same as the other side
+xthipn up tp VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2  $ same as the second stage
+xthipp up tp VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2  $ same as the second stage
+xthinn un tn VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2  $ same as the other side
+xthinp un tn VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2  $ same as the other side
+
+* fourth stage, trip points split
+* without a clock every stage rests at its trip point. the split tips the chain toward
+* clk high and clkb low, which closes the ring masters for the preset pairs. at the ss
+* corners it is too small to reach the bus, and the preset state holds all the same.
+xfoupn wp up VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2  $ fanout of two from the third stage
+xfoupp wp up VDD VDD sg13_lv_pmos w=11u l=0.13u ng=2  $ trips high, toward clk high
+xfounn wn un VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2  $ fanout of two from the third stage
+xfounp wn un VDD VDD sg13_lv_pmos w=9u l=0.13u ng=2  $ trips low, toward clkb low
+
+* bus predrivers
+xprepn vp wp VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2  $ fanout of two into the bus driver
+xprepp vp wp VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4  $ twice the nmos
+xprenn vn wn VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2  $ same as the other side
+xprenp vn wn VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4  $ same as the other side
+
+* clock bus drivers
+xbuspn CLK vp VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4  $ about 150 fF of bus in 15 ps
+xbuspp CLK vp VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8  $ twice the nmos
+xbusnn CLKB vn VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4  $ same as the clk driver
+xbusnp CLKB vn VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8  $ same as the clk driver
+
+.ends clock_receiver
+
+
+.subckt preset_retimer PRESET CLK SET SETB VDD VSS
+
+* preset is asserted at once through the force inputs and released on a clock edge
+xfirst PRESET CLK first first_n PRESET VDD VSS tspc_fast
+xsecond first CLK second second_n PRESET VDD VSS tspc_fast
+
+* set line drivers
+xbufan SET second_n VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2  $ stage 0 pull-down, divider resets, wire
+xbufap SET second_n VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2  $ twice the nmos
+xbufbn SETB second VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2  $ seven preset pull-ups and wire
+xbufbp SETB second VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2  $ twice the nmos
+
+.ends preset_retimer
+
+
+.subckt tspc_fast D CLK Q QN FORCE VDD VSS
+
+* input stage
+xinp1 in1 D VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2  $ stacked pull-up sets the setup time
+xinp2 x CLK in1 VDD sg13_lv_pmos w=6u l=0.13u ng=2  $ same as the data device
+xinn x D VSS VSS sg13_lv_nmos w=2u l=0.13u  $ single device, a third of the stack
+
+* precharge stage
+xprep y CLK VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2  $ precharges y within the low phase
+xpren1 y x in2 VSS sg13_lv_nmos w=6u l=0.13u ng=2  $ stacked evaluate path, clock-to-q
+xpren2 in2 CLK VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2  $ same as the data device
+
+* output stage
+xoutp QN y VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2  $ drives the set line buffer
+xoutn1 QN CLK in3 VSS sg13_lv_nmos w=4u l=0.13u ng=2  $ stacked pull-down, not timing-critical
+xoutn2 in3 y VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2  $ same as the clocked device
+
+* asynchronous force, q high
+xforce QN FORCE VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2  $ beats the output pull-up
+
+xinvn Q QN VSS VSS sg13_lv_nmos w=2u l=0.13u  $ next flop and one set line buffer
+xinvp Q QN VDD VDD sg13_lv_pmos w=4u l=0.13u  $ twice the nmos
+
+.ends tspc_fast
+
+
+.subckt ring_flop X SETN SETP CLK CLKB Q VDD VSS
+
+* master, open while clk is low
+xmtn X CLKB a VSS sg13_lv_nmos w=3u l=0.13u ng=2  $ settles the master within the low phase at ss_hot
+xmtp X CLK a VDD sg13_lv_pmos w=4u l=0.13u ng=2  $ passes the high level
+xman b a VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2  $ drives the slave node through its gate
+xmap b a VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2  $ twice the nmos
+
+* preset pair
+* it overrides the previous stage only while the master is closed. that is enough to
+* hold the preset state and keeps the set lines light.
+xsetn a SETN VSS VSS sg13_lv_nmos w=2u l=0.13u  $ stage 0 pull-down, idle elsewhere
+xsetp a SETP VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2  $ pull-up in stages 1 to 7, idle in stage 0
+
+* slave, open while clk is high
+xstn b CLK c VSS sg13_lv_nmos w=4u l=0.13u ng=2  $ launches every lo edge, sized for slope
+xstp b CLKB c VDD sg13_lv_pmos w=5u l=0.13u ng=2  $ passes the high level
+xoqn Q c VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2  $ one lo inverter and the next master
+xoqp Q c VDD VDD sg13_lv_pmos w=10u l=0.13u ng=4  $ twice the nmos
+
+.ends ring_flop
+
+
+.subckt lo_driver IN LO TAP VDD VSS
+xlon LO IN VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8  $ 14 switch units plus wire
+xlop LO IN VDD VDD sg13_lv_pmos w=32u l=0.13u ng=16  $ twice the nmos
+xtapn TAP LO VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ same load on every phase, only tap0 is used
+xtapp TAP LO VDD VDD sg13_lv_pmos w=1u l=0.13u  $ twice the nmos
+.ends lo_driver
+
+
+.subckt ring_divider IN SET RING VDD VSS
+
+* held at q high while the ring is preset
+xdiv1 d1 IN r1 d1 SET VDD VSS tspc_slow
+xdiv2 d2 r1 r2 d2 SET VDD VSS tspc_slow
+xdiv3 d3 r2 r3 d3 SET VDD VSS tspc_slow
+xdiv4 d4 r3 r4 d4 SET VDD VSS tspc_slow
+
+* output buffer
+xoutan out r4 VSS VSS sg13_lv_nmos w=1u l=0.13u  $ light load on the last flop
+xoutap out r4 VDD VDD sg13_lv_pmos w=2u l=0.13u  $ twice the nmos
+xoutbn RING out VSS VSS sg13_lv_nmos w=3u l=0.13u  $ drives the control logic input and wire
+xoutbp RING out VDD VDD sg13_lv_pmos w=6u l=0.13u  $ twice the nmos
+
+.ends ring_divider
+
+
+.subckt tspc_slow D CLK Q QN FORCE VDD VSS
+
+* input stage
+xinp1 in1 D VDD VDD sg13_lv_pmos w=2u l=0.13u  $ minimum stack, the divider runs at fLO and below
+xinp2 x CLK in1 VDD sg13_lv_pmos w=2u l=0.13u  $ same as the data device
+xinn x D VSS VSS sg13_lv_nmos w=1u l=0.13u  $ half the stack
+
+* precharge stage
+xprep y CLK VDD VDD sg13_lv_pmos w=2u l=0.13u  $ same as the input stage
+xpren1 y x in2 VSS sg13_lv_nmos w=2u l=0.13u  $ same as the input stage
+xpren2 in2 CLK VSS VSS sg13_lv_nmos w=2u l=0.13u  $ same as the input stage
+
+* output stage
+xoutp QN y VDD VDD sg13_lv_pmos w=2u l=0.13u  $ same as the input stage
+xoutn1 QN CLK in3 VSS sg13_lv_nmos w=2u l=0.13u  $ same as the input stage
+xoutn2 in3 y VSS VSS sg13_lv_nmos w=2u l=0.13u  $ same as the input stage
+
+* asynchronous force, q high
+xforce QN FORCE VSS VSS sg13_lv_nmos w=2u l=0.13u  $ beats the 2 um output pull-up
+
+xinvn Q QN VSS VSS sg13_lv_nmos w=1u l=0.13u  $ next divider clock only
+xinvp Q QN VDD VDD sg13_lv_pmos w=2u l=0.13u  $ twice the nmos
+
+.ends tspc_slow
+
+
+.subckt switch_phase LO AP AN BP BN CP CN INA INAN INB INBN INC INCN VSS
+
+* group a, 2 units each side
+xap1 AP LO INA VSS sg13_lv_nmos w=10u l=0.13u ng=4  $ 125 ohm a unit at 0.9 V gate drive
+xap2 AP LO INA VSS sg13_lv_nmos w=10u l=0.13u ng=4  $ unit
+xan1 AN LO INAN VSS sg13_lv_nmos w=10u l=0.13u ng=4  $ unit
+xan2 AN LO INAN VSS sg13_lv_nmos w=10u l=0.13u ng=4  $ unit
+
+* group b, 3 units each side
+xbp1 BP LO INB VSS sg13_lv_nmos w=10u l=0.13u ng=4  $ unit
+xbp2 BP LO INB VSS sg13_lv_nmos w=10u l=0.13u ng=4  $ unit
+xbp3 BP LO INB VSS sg13_lv_nmos w=10u l=0.13u ng=4  $ unit
+xbn1 BN LO INBN VSS sg13_lv_nmos w=10u l=0.13u ng=4  $ unit
+xbn2 BN LO INBN VSS sg13_lv_nmos w=10u l=0.13u ng=4  $ unit
+xbn3 BN LO INBN VSS sg13_lv_nmos w=10u l=0.13u ng=4  $ unit
+
+* group c, 2 units each side
+xcp1 CP LO INC VSS sg13_lv_nmos w=10u l=0.13u ng=4  $ unit
+xcp2 CP LO INC VSS sg13_lv_nmos w=10u l=0.13u ng=4  $ unit
+xcn1 CN LO INCN VSS sg13_lv_nmos w=10u l=0.13u ng=4  $ unit
+xcn2 CN LO INCN VSS sg13_lv_nmos w=10u l=0.13u ng=4  $ unit
+
+.ends switch_phase

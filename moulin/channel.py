@@ -1,0 +1,112 @@
+import argparse
+import dataclasses
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .raw import RawError, read_log_values, read_traces
+from .spectrum import coherent_bins, db
+
+PERIODS = 32
+WANTED_BIN = 1
+HARMONIC_BINS = {3: 3, 5: 5}
+BLOCKER_BIN = 6
+FLOOR_BINS = (7, 9, 11, 13, 15)
+RING_BINS = (2, 4, 6, 8)
+OUTPUTS = {"i": ("v(ioutp)", "v(ioutn)"), "q": ("v(qoutp)", "v(qoutn)")}
+
+
+@dataclasses.dataclass(frozen=True)
+class Stimulus:
+    flo: float
+    t_a: float
+    t_b: float
+    t_c: float
+    a_want: float
+    a_harm: float
+
+    @property
+    def window(self):
+        return PERIODS / self.flo
+
+    @classmethod
+    def from_log(cls, path, windows="abc"):
+        names = ["stim_flo", "stim_a_want"] + [f"stim_t_{name}" for name in windows] + ["stim_a_harm"] * ("a" in windows)
+        values = read_log_values(path, names)
+        return cls(values["stim_flo"], values.get("stim_t_a", np.nan), values["stim_t_b"], values.get("stim_t_c", np.nan),
+                   values["stim_a_want"], values.get("stim_a_harm", np.nan))
+
+
+def measure_channel(time, output, stimulus):
+    """Gain, HRR3, HRR5, blocker loss and numerical floor of one differential output.
+
+    Tones are referred to the available voltage of their source. HRRn is the wanted-band gain over
+    the n-th harmonic gain in the same baseband bin, so the baseband response cancels. A harmonic
+    residual at or under the floor gives the floor's figure as a bound.
+    """
+    bins_b = coherent_bins(time, output, stimulus.t_b, stimulus.window, (WANTED_BIN, *HARMONIC_BINS.values(), *FLOOR_BINS))
+    bins_a = coherent_bins(time, output, stimulus.t_a, stimulus.window, (*HARMONIC_BINS.values(), *FLOOR_BINS, *RING_BINS))
+    gain = abs(bins_b[0]) / stimulus.a_want
+    floor_a = bins_a[len(HARMONIC_BINS):len(HARMONIC_BINS) + len(FLOOR_BINS)]
+    floor = max(np.abs(bins_b[-len(FLOOR_BINS):]).max(), np.abs(floor_a).max())
+    reference = gain * stimulus.a_harm
+    floor_dbc = db(floor / reference)
+    ring_spur_dbc = db(np.abs(bins_a[-len(RING_BINS):]).max() / reference)
+    result = {"gain_db": db(gain), "floor_dbc": floor_dbc, "ring_spur_dbc": ring_spur_dbc}
+    if np.isfinite(stimulus.t_c):
+        bin_c = coherent_bins(time, output, stimulus.t_c, stimulus.window, (WANTED_BIN,))[0]
+        result["blocker_loss_db"] = db(bins_b[0] / bin_c)
+    for index, (order, baseband) in enumerate(HARMONIC_BINS.items()):
+        wanted = abs(bins_b[1 + index]) / stimulus.a_want
+        residual = abs(bins_a[index])
+        bound = residual <= floor
+        result[f"hrr{order}_db"] = -floor_dbc if bound else db(wanted * stimulus.a_harm / residual)
+        result[f"hrr{order}_bound"] = int(bound)
+    if not all(np.isfinite(value) for value in result.values()):
+        raise ValueError(f"a figure is not finite: {result}")
+    return result
+
+
+def measure_tuning(time, output, stimulus):
+    return {"gain_db": db(abs(coherent_bins(time, output, stimulus.t_b, stimulus.window, (WANTED_BIN,))[0]) / stimulus.a_want)}
+
+
+def differential(traces, name):
+    plus, minus = OUTPUTS[name]
+    return traces[plus] - traces[minus]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m moulin.channel")
+    parser.add_argument("bench", choices=("channel", "tuning", "agreement"))
+    parser.add_argument("folder", type=Path)
+    arguments = parser.parse_args(argv)
+
+    windows = {"channel": "abc", "tuning": "b", "agreement": "ab"}[arguments.bench]
+    try:
+        stimulus = Stimulus.from_log(arguments.folder / "run.log", windows)
+        traces = read_traces(arguments.folder / f"{arguments.bench}.raw", [name for pair in OUTPUTS.values() for name in pair])
+        figures = {}
+        for name in OUTPUTS:
+            output = differential(traces, name)
+            if arguments.bench == "tuning":
+                figures[name] = measure_tuning(traces["time"], output, stimulus)
+            else:
+                figures[name] = measure_channel(traces["time"], output, stimulus)
+    except (RawError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    keys = list(figures["i"])
+    if arguments.bench == "agreement":
+        keys = [key for key in keys if key.startswith(("hrr", "floor", "ring"))]
+    for key in keys:
+        for name in OUTPUTS:
+            print(f"{key} = {figures[name][key]:.4f}")
+            print(f"{name}_{key} = {figures[name][key]:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
