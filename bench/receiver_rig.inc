@@ -1,4 +1,3 @@
-* whole receiver with its sources and loads, shared by the channel, tuning and agreement benches
 .include ../circuit/moulin_rx.sp
 
 xdut rfin clkp clkn ioutp ioutn qoutp qoutn ibias clkref rstn en ready vdd 0 moulin_rx

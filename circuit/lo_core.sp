@@ -1,5 +1,3 @@
-* moulin-rx lo_core: divide-by-8 one-hot ring with preset retimer, LO drivers and switch array
-
 .subckt lo_core CLKP CLKN PRESET AP AN BP BN CP CN IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 RING VDD VSS
 
 * clock and preset

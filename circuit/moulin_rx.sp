@@ -1,4 +1,3 @@
-* moulin_rx top level
 .include bias.sp
 .include lnta.sp
 .include lo_core.sp
@@ -22,11 +21,14 @@ xcomb T0P T0N T1P T1N T2P T2N T3P T3N IOUTP IOUTN QOUTP QOUTN VCM6 IBO4 IBO5 VDD
 
 * rx_ctrl, simulated in Icarus
 .model ctrl_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-.model ctrl_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+* an unknown PRESET before reset reads high, the safe state, so the ring has one operating point
+.model ctrl_preset dac_bridge out_low=0 out_high={vdd} out_undef={vdd} t_rise=100p t_fall=100p
+.model ctrl_ready dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p
 .model ctrl_logic d_cosim simulation="ivlng" delay=10p sim_args=["$ROOT/build/rtl/rx_ctrl.vvp"]
 actrl_in [CLKREF RSTN EN RING] [clkref_d rstn_d en_d ring_d] ctrl_in
 actrl [clkref_d rstn_d en_d ring_d] [preset_d ready_d] ctrl_logic
-actrl_out [preset_d ready_d] [PRESET_L READY] ctrl_out
+actrl_preset [preset_d] [PRESET_L] ctrl_preset
+actrl_ready [ready_d] [READY] ctrl_ready
 
 * preset driver, as the logic's output cell
 xpre1_n PRESET_B PRESET_L VSS VSS sg13_lv_nmos w=1u l=0.13u

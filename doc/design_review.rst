@@ -1,9 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, and later by a second
-reading of the plan and the specification. Each finding below was worked as a concrete case by hand
-calculation. The last column names the run or test that covers it now, or says that nothing does yet.
+Reviewers who had no part in the plan read it before design work, and a second reading of the plan
+and the specification followed. Each finding below was worked as a concrete case by hand calculation. The last column names the run or test that covers it now, or says that nothing does yet.
 
 .. list-table::
    :header-rows: 1
@@ -58,7 +57,8 @@ calculation. The last column names the run or test that covers it now, or says t
      - blocks CI
      - The blocker is a third window of the channel run, tuning has a one-window bench and powerup
        holds the master clock.
-     - The CPU table in the README, from the channel run at tt.
+     - The CPU table in the README, from the whole sign-off run. The channel run takes twice its
+       planned 11 CPU-minutes.
    * - 7
      - Window B straight after window A takes in the decaying stimulus, and a floor rule tied to the
        residual fails on LO products.
@@ -66,7 +66,7 @@ calculation. The last column names the run or test that covers it now, or says t
      - The stimulus changes 40 ns before each later window. The floor is read in unused bins of
        windows A and B and held 10 dB under the level that the 55 dB limit implies.
      - ``tests/test_channel.py`` (synthetic leak with and without the gap, synthetic floor and bound);
-       ``channel`` prints floor_dbc, held by the project row channel_floor.
+       ``channel`` prints floor_dbc, held by the project row channel_floor (−78.6 dBc at tt).
    * - 8
      - The LNTA noise estimate left out the CG load's noise, which is not cancelled.
      - degrades margin

@@ -27,3 +27,18 @@ Each entry is a failure met while designing a block or a bench, its cause and th
 - **Control logic unknown after power-on.** A reset held low from time zero gives Icarus no falling edge, so its registers stayed unknown. The benches start RSTN high and pulse it low.
 - **Measurement returned NaN silently.** A synthetic waveform that overflowed gave NaN figures with no error. The channel measurement now fails on any figure that is not finite.
 - **Measures that expand to hidden sources.** `par()` in a `.meas` line becomes a source whose node the `.save` list leaves out, so the measure failed. The powerup bench computes in its control section instead.
+
+## lo_core
+
+- **Clock receiver dead at ss_hot.** An inverter self-biased at its trip point has too little overdrive at ss_hot to gain at 3.47 GHz, and the receiver's cross-coupled latches held their state. The receiver now starts with an nMOS pair biased at 0.85 VDD with resistor loads, followed by AC-coupled self-biased stages and no latch.
+- **Ring data path too slow at ss_hot.** The path through a NOR preset gate, a transmission gate and two inverters did not settle within one clock period. Each stage is now a transmission-gate master and slave with the preset as a device pair on the master node.
+- **LO0 early by 6 to 8 ps at tt.** Stage 0 stored the token inverted, and its master node was still moving at the capture edge. Every stage now stores the same polarity, and the worst LO edge error at tt is 0.015 ps.
+- **Two tokens after release.** SET was released close to the capture edge. Faster TSPC retimer flip-flops and SET and SETB driven side by side fixed it.
+- **No preset state at DC.** The TSPC output node floated, so SET was low in the operating point. An asynchronous force device on QN sets it.
+- **Open: retimer too slow at ss_hot.** Clock-to-Q plus setup is 202.5 ps against 144 ps. Start-up passes at every corner and release phase.
+
+## Whole receiver
+
+- **Channel run far over its CPU budget.** The first whole transient took 16 s per simulated ns. ngspice cuts trtol to 1 wherever an XSPICE device is present, and here those are only the control logic's bridges, so `set xtrtol=7` restores the analog default. rx_ctrl releases PRESET on the second CLKREF edge instead of the third, which shortens every whole-receiver run by 37 ns.
+- **No operating point for the whole receiver.** With the second-cut lo_core, gmin and source stepping fail and ngspice falls back to a transient operating point, after which the first time step can fail. A 1 TΩ shunt on every node, more Newton iterations, and an unknown PRESET that reads high (the reset state) let tt, ss_hot and ff_cold run. Open: ss_cold and mismatch samples 2 and 3 still fail (sample 3 gives NaN at every node).
+- **Parameters measured as zero.** `.meas ... param='flo'` fails in ngspice, so the stimulus values are handed to the measurement code through `.csparam` and printed from the control section.
