@@ -43,8 +43,9 @@ and the specification followed. Each finding below was worked as a concrete case
      - blocks start-up rows
      - A retimer of fast flip-flops under 144 ps at ss_hot, and one synchronous preset gate in every
        stage's data path.
-     - ``startup`` (divider_startup, core_startup) at four release phases, and ``bench/retime_setup.sp``
-       stepping the retimer's data edge in 2 ps steps.
+     - ``startup`` (divider_startup, core_startup) at four release phases, and ``retime_setup``
+       stepping the retimer's data edge in 2 ps steps (project rows retime_setup and retime_window, at
+       tt). The retimer is still slower than 144 ps at ss_hot and stands in ``signoff/pending``.
    * - 5
      - A clock that stops while EN is high, or EN rising before the clock runs, leaves zero or two
        tokens while READY still rises.

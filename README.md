@@ -49,6 +49,7 @@ All figures below are from transistor-level schematics with estimated wire loads
 | TIA phase margin, differential / common mode (°) | ≥ 45 | 65.3 / 79.4 | 66.4 / 76.8 | 63.6 / 81.1 | 63.6 / 80.5 |
 | summing amplifier phase margin, differential / common mode (°) | ≥ 45 | 71.5 / 79.5 | 71.3 / 74.3 | 72.4 / 81.8 | 71.6 / 82.0 |
 | divider start-up, good phases at 4 release phases | 8 | 8 | 8 | 8 | 8 |
+| preset release steps without one token, 20 steps of 2 ps across the retimer's sampling point | 0 at tt | 0 | | | |
 | output common-mode error after power-up (mV) | ≤ 30 | 8.5 | 8.6 | 6.8 | 8.2 |
 | HRR3 / HRR5 at fixed mismatch seeds, worse of I and Q (dB) | ≥ 50 | seed 1: 52.6 / 52.1; seeds 2 and 3 not simulated | | | |
 | HRR3 and HRR5 in 997 of 1000 seeds, NF (model) | ≥ 50 dB, ≤ 8 dB | model not built | | | |
@@ -102,6 +103,7 @@ The whole `signoff run signoff/moulin_rx.toml` took 28 minutes on 8 cores (116 C
 | tuning (up to 192 ns) | 2 | 10 to 12 | 6 |
 | agreement (273 ns) | 3 seeds | 16 | 9 |
 | startup (10 ns) | 16 | 0.4 | 0.5 |
+| retime_setup (20 steps of 2.6 ns) | 1 | 2.2 (run alone) | |
 | powerup, tia_loop, sum_loop | 12 | under 0.5 | |
 
 The channel run is twice its planned cost. The whole receiver holds about 510 MOS devices, and the transient needs about 300 time steps per nanosecond to follow the 3.47 GHz clock edges.
