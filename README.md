@@ -103,7 +103,7 @@ The whole `signoff run signoff/moulin_rx.toml` took 28 minutes on 8 cores (116 C
 | tuning (up to 192 ns) | 2 | 10 to 12 | 6 |
 | agreement (273 ns) | 3 seeds | 16 | 9 |
 | startup (10 ns) | 16 | 0.4 | 0.5 |
-| retime_setup (20 steps of 2.6 ns) | 1 | 2.2 (run alone) | |
+| retime_setup (20 runs of about 3 ns) | 1 | 2.2 (run alone) | |
 | powerup, tia_loop, sum_loop | 12 | under 0.5 | |
 
 The channel run is twice its planned cost. The whole receiver holds about 510 MOS devices, and the transient needs about 300 time steps per nanosecond to follow the 3.47 GHz clock edges.
