@@ -11,7 +11,6 @@ from .spectrum import coherent_bins, db
 PERIODS = 32
 WANTED_BIN = 1
 HARMONIC_BINS = {3: 3, 5: 5}
-BLOCKER_BIN = 6
 FLOOR_BINS = (7, 9, 11, 13, 15)
 RING_BINS = (2, 4, 6, 8)
 OUTPUTS = {"i": ("v(ioutp)", "v(ioutn)"), "q": ("v(qoutp)", "v(qoutn)")}
@@ -45,20 +44,19 @@ def measure_channel(time, output, stimulus):
     the n-th harmonic gain in the same baseband bin, so the baseband response cancels. A harmonic
     residual at or under the floor gives the floor's figure as a bound.
     """
-    bins_b = coherent_bins(time, output, stimulus.t_b, stimulus.window, (WANTED_BIN, *HARMONIC_BINS.values(), *FLOOR_BINS))
-    bins_a = coherent_bins(time, output, stimulus.t_a, stimulus.window, (*HARMONIC_BINS.values(), *FLOOR_BINS, *RING_BINS))
-    gain = abs(bins_b[0]) / stimulus.a_want
-    floor_a = bins_a[len(HARMONIC_BINS):len(HARMONIC_BINS) + len(FLOOR_BINS)]
-    floor = max(np.abs(bins_b[-len(FLOOR_BINS):]).max(), np.abs(floor_a).max())
+    bins_b = window_bins(time, output, stimulus.t_b, stimulus.window, (WANTED_BIN, *HARMONIC_BINS.values(), *FLOOR_BINS))
+    bins_a = window_bins(time, output, stimulus.t_a, stimulus.window, (*HARMONIC_BINS.values(), *FLOOR_BINS, *RING_BINS))
+    gain = abs(bins_b[WANTED_BIN]) / stimulus.a_want
+    floor = max(abs(bins[index]) for bins in (bins_a, bins_b) for index in FLOOR_BINS)
     reference = gain * stimulus.a_harm
     floor_dbc = db(floor / reference)
-    ring_spur_dbc = db(np.abs(bins_a[-len(RING_BINS):]).max() / reference)
+    ring_spur_dbc = db(max(abs(bins_a[index]) for index in RING_BINS) / reference)
     result = {"gain_db": db(gain), "floor_dbc": floor_dbc, "ring_spur_dbc": ring_spur_dbc}
     if np.isfinite(stimulus.t_c):
-        bin_c = coherent_bins(time, output, stimulus.t_c, stimulus.window, (WANTED_BIN,))[0]
-        result["blocker_loss_db"] = db(bins_b[0] / bin_c)
-    for index, (order, baseband) in enumerate(HARMONIC_BINS.items()):
-        wanted = abs(bins_b[1 + index]) / stimulus.a_want
+        bin_c = window_bins(time, output, stimulus.t_c, stimulus.window, (WANTED_BIN,))[WANTED_BIN]
+        result["blocker_loss_db"] = db(bins_b[WANTED_BIN] / bin_c)
+    for order, index in HARMONIC_BINS.items():
+        wanted = abs(bins_b[index]) / stimulus.a_want
         residual = abs(bins_a[index])
         bound = residual <= floor
         result[f"hrr{order}_db"] = -floor_dbc if bound else db(wanted * stimulus.a_harm / residual)
@@ -69,7 +67,12 @@ def measure_channel(time, output, stimulus):
 
 
 def measure_tuning(time, output, stimulus):
-    return {"gain_db": db(abs(coherent_bins(time, output, stimulus.t_b, stimulus.window, (WANTED_BIN,))[0]) / stimulus.a_want)}
+    wanted = window_bins(time, output, stimulus.t_b, stimulus.window, (WANTED_BIN,))[WANTED_BIN]
+    return {"gain_db": db(abs(wanted) / stimulus.a_want)}
+
+
+def window_bins(time, output, start, length, bins):
+    return dict(zip(bins, coherent_bins(time, output, start, length, bins)))
 
 
 def differential(traces, name):
