@@ -3,9 +3,9 @@ CONFIG := signoff/moulin_rx.toml
 HARM ?= 3
 PYTHON ?= python3
 
-.PHONY: all rtl typical corners mismatch layout extract budget datasheet test signoff clean
+.PHONY: all rtl python typical corners mismatch layout extract budget datasheet test signoff clean
 
-all: rtl
+all: rtl python
 
 rtl: build/rtl/rx_ctrl.vvp
 
@@ -13,23 +13,30 @@ build/rtl/rx_ctrl.vvp: rtl/rx_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-typical: rtl
+python: build/requirements.stamp
+
+build/requirements.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r $<
+	touch $@
+
+typical: rtl python
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt --out build/typical
 
-corners: rtl
+corners: rtl python
 	$(SIGNOFF) sim $(CONFIG) channel --out build/corners
 
-mismatch: rtl
+mismatch: rtl python
 	@case "$(HARM)" in 3|5) ;; *) echo "HARM must be 3 or 5"; exit 1;; esac
 	$(SIGNOFF) sim $(CONFIG) agreement --corner tt --out build/mismatch | grep -E "hrr$(HARM)_db|sample|SIGNOFF|error" 
 
 layout extract budget datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
-test:
+test: python
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl python
 	@status=0; for config in signoff/moulin_rx.toml signoff/lo_core.toml; do \
 		$(SIGNOFF) run $$config || status=1; done; exit $$status
 

@@ -78,7 +78,7 @@ make test         # measurement code tests (pytest)
 | `make signoff` | `signoff run` on each configuration |
 | `make layout extract`, `make budget`, `make datasheet` | not built yet, and fail with a message |
 
-Results of `make` targets land in `build/`. Tools used: ngspice 45 with XSPICE and its Icarus co-simulation (`d_cosim`), Icarus Verilog 13, the IHP SG13G2 PDK under `PDK_ROOT`, and Python 3.11 with numpy, scipy, spicelib, pytest and matplotlib (`requirements.txt`). `.ci/run` installs the Python packages.
+Results of `make` targets land in `build/`, and every target that needs them installs the Python packages of `requirements.txt` first. Tools used: ngspice 45 with XSPICE and its Icarus co-simulation (`d_cosim`), Icarus Verilog 13, the IHP SG13G2 PDK under `PDK_ROOT`, and Python 3.11 with numpy, scipy, spicelib, pytest and matplotlib.
 
 ## Blocks
 
