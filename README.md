@@ -35,7 +35,7 @@ The master clock must run whenever EN is high, because a stopped clock loses the
 
 ## Results
 
-All figures below are from transistor-level schematics with estimated wire loads (no block is drawn yet), made by one whole `signoff run signoff/moulin_rx.toml` of this tree. A figure written as ≥ is a bound: the harmonic residual lay under the numerical floor of its run, so the floor's level is given. The channel bench could not be simulated at ss_cold, because ngspice finds no operating point for the whole receiver there.
+All figures below are from transistor-level schematics with estimated wire loads (no block is drawn yet), made by one whole `.ci/run` of this tree (`signoff run signoff/moulin_rx.toml` and `signoff run signoff/lo_core.toml`). A figure written as ≥ is a bound: the harmonic residual lay under the numerical floor of its run, so the floor's level is given. The channel bench could not be simulated at ss_cold, because ngspice finds no operating point for the whole receiver there.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -95,18 +95,18 @@ Results of `make` targets land in `build/`, and every target that needs them ins
 
 Every deck runs ngspice on one thread with fixed seeds and saves only the nodes that it reads.
 
-The whole `signoff run signoff/moulin_rx.toml` took 28 minutes on 8 cores (116 CPU-minutes). The times below are each run's wall time with eight runs sharing the machine.
+A whole `.ci/run` (pytest and `signoff run` on both configurations) took 39 minutes on 8 cores (148 CPU-minutes). The times below are each run's wall time in that run, with eight runs sharing the machine.
 
 | bench | runs | minutes each | plan |
 |---|---|---|---|
-| channel (387 ns) | 4 corners | 18 to 28 (tt 22) | 11 |
+| channel (387 ns) | 4 corners | 21 to 38 (tt 29) | 11 |
 | tuning (up to 192 ns) | 2 | 10 to 12 | 6 |
-| agreement (273 ns) | 3 seeds | 16 | 9 |
-| startup (10 ns) | 16 | 0.4 | 0.5 |
-| retime_setup (20 runs of about 3 ns) | 1 | 2.2 (run alone) | |
+| agreement (273 ns) | 3 seeds | 18 | 9 |
+| startup (10 ns) | 16 | 0.3 | 0.5 |
+| retime_setup (20 runs of about 3 ns) | 1 | 2.4 | |
 | powerup, tia_loop, sum_loop | 12 | under 0.5 | |
 
-The channel run is twice its planned cost. The whole receiver holds about 510 MOS devices, and the transient needs about 300 time steps per nanosecond to follow the 3.47 GHz clock edges.
+The channel run is two to three times its planned cost. The whole receiver holds about 510 MOS devices, and the transient needs about 300 time steps per nanosecond to follow the 3.47 GHz clock edges.
 
 ## Files
 
