@@ -3,6 +3,10 @@ CONFIG := signoff/moulin_rx.toml
 HARM ?= 3
 PYTHON ?= python3
 
+# mismatch filters the sign-off output, which must not hide a failed run
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 .PHONY: all rtl python typical corners mismatch layout extract budget datasheet test signoff clean
 
 all: rtl python

@@ -2,7 +2,8 @@ Design review
 =============
 
 Reviewers who had no part in the plan read it before design work, and a second reading of the plan
-and the specification followed. Each finding below was worked as a concrete case by hand calculation. The last column names the run or test that covers it now, or says that nothing does yet.
+and the specification followed. Each finding below was worked as a concrete case by hand
+calculation. The last column names the run or test that covers it now, or says that nothing does yet.
 
 .. list-table::
    :header-rows: 1
@@ -58,8 +59,8 @@ and the specification followed. Each finding below was worked as a concrete case
      - blocks CI
      - The blocker is a third window of the channel run, tuning has a one-window bench and powerup
        holds the master clock.
-     - The CPU table in the README, from the whole sign-off run. The channel run takes two to three times its
-       planned 11 CPU-minutes (21 to 38 minutes in the whole run).
+     - The CPU table in the README, from the whole CI run. The channel run takes two to three times
+       its planned 11 CPU-minutes (21 to 38 minutes in the whole run).
    * - 7
      - Window B straight after window A takes in the decaying stimulus, and a floor rule tied to the
        residual fails on LO products.

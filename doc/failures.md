@@ -41,4 +41,4 @@ Each entry is a failure met while designing a block or a bench, its cause and th
 
 - **Channel run far over its CPU budget.** The first whole transient took 16 s per simulated ns. ngspice cuts trtol to 1 wherever an XSPICE device is present, and here those are only the control logic's bridges, so `set xtrtol=7` restores the analog default. rx_ctrl releases PRESET on the second CLKREF edge instead of the third, which shortens every whole-receiver run by 37 ns.
 - **No operating point for the whole receiver.** With the second-cut lo_core, gmin and source stepping fail and ngspice falls back to a transient operating point, after which the first time step can fail. A 1 TΩ shunt on every node, more Newton iterations, and an unknown PRESET that reads high (the reset state) let tt, ss_hot and ff_cold run. Open: ss_cold and mismatch samples 2 and 3 still fail (sample 3 gives NaN at every node).
-- **Parameters measured as zero.** `.meas ... param='flo'` fails in ngspice, so the stimulus values are handed to the measurement code through `.csparam` and printed from the control section.
+- **Stimulus values not printed.** `.meas ... param='flo'` fails in ngspice, so the stimulus values are handed to the measurement code through `.csparam` and printed from the control section.
