@@ -1,5 +1,6 @@
 * lo_core start-up after preset release
 
+.include ../circuit/clock_rx.sp
 .include ../circuit/lo_core.sp
 
 .param release=0
@@ -30,7 +31,8 @@ xpre1p preset_mid preset_src vdd vdd sg13_lv_pmos w=2u l=0.13u
 xpre2n preset preset_mid 0 0 sg13_lv_nmos w=1u l=0.13u
 xpre2p preset preset_mid vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-xcore clkp clkn preset ap an bp bn cp cn in0 in1 in2 in3 in4 in5 in6 in7 ring vdd 0 lo_core
+xclock clkp clkn ckp ckn vdd 0 clock_rx
+xcore ckp ckn preset ap an bp bn cp cn in0 in1 in2 in3 in4 in5 in6 in7 ring vdd 0 lo_core
 
 * lnta outputs, held at the tia common mode through 1 kohm
 vlnta lnta_cm 0 0.3

@@ -1,7 +1,7 @@
-.subckt lo_core CLKP CLKN PRESET AP AN BP BN CP CN IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 RING VDD VSS
+.subckt lo_core CKP CKN PRESET AP AN BP BN CP CN IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 RING VDD VSS
 
 * clock and preset
-xreceiver CLKP CLKN CLK CLKB VDD VSS clock_receiver
+xbus CKP CKN CLK CLKB VDD VSS clock_bus
 xretimer PRESET CLK SET SETB VDD VSS preset_retimer
 
 * one-hot ring
@@ -57,56 +57,16 @@ xwire_lo7 lo7 VSS cparasitic c=30f
 .ends lo_core
 
 
-.subckt clock_receiver CLKP CLKN CLK CLKB VDD VSS
-
-* termination and coupling
-xterm CLKP CLKN VSS rppd w=4u l=1.3u b=0  $ 100 ohm differential
-xcoupp CLKP xp cap_cmim w=12u l=12u  $ 0.22 pF, ten times the pair input
-xcoupn CLKN xn cap_cmim w=12u l=12u  $ same as the other side
-
-* input pair bias, 0.85 of the supply
-* the pair gates sit high because the ss corner leaves an inverter at its trip point
-* with too little overdrive to gain at 3.5 GHz.
-xbiasa VDD vb VSS rppd w=0.5u l=20u b=0  $ 10 kohm, top of the divider
-xbiasb vb VSS VSS rppd w=0.5u l=110u b=0  $ 57 kohm, sets 0.85 of the supply
-xgbp xp vb VSS rppd w=0.5u l=50u b=0  $ 25 kohm, corner far below the clock with the coupling
-xgbn xn vb VSS rppd w=0.5u l=50u b=0  $ same as the other side
-
-* resistively loaded input pair
-xpairp yp xp tail VSS sg13_lv_nmos w=8u l=0.13u ng=4  $ wide for gm at the 1 mA tail
-xpairn yn xn tail VSS sg13_lv_nmos w=8u l=0.13u ng=4  $ same as the other side
-xtail tail VSS VSS rppd w=2u l=2u b=0  $ about 1 mA from the pair sources
-xloadp VDD yp VSS rppd w=2u l=9u b=0  $ 1.2 kohm, about 0.5 V swing per side at ss_hot
-xloadn VDD yn VSS rppd w=2u l=9u b=0  $ same as the other side
-
-* second stage, ac-coupled and self-biased
-xcoup2p yp sp cap_cmim w=8u l=8u  $ 0.1 pF, three times the stage input
-xcoup2n yn sn cap_cmim w=8u l=8u  $ same as the other side
-xfb2p sp zp VSS rppd w=0.5u l=25u b=0  $ 12.5 kohm, bias settles within a few ns
-xfb2n sn zn VSS rppd w=0.5u l=25u b=0  $ same as the other side
-xsecpn zp sp VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2  $ fanout of one into the third stage
-xsecpp zp sp VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2  $ twice the nmos, trip near mid-supply
-xsecnn zn sn VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2  $ same as the other side
-xsecnp zn sn VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2  $ same as the other side
-
-* third stage, ac-coupled and self-biased
-xcoup3p zp tp cap_cmim w=8u l=8u  $ 0.1 pF, three times the stage input
-xcoup3n zn tn cap_cmim w=8u l=8u  $ same as the other side
-xfb3p tp up VSS rppd w=0.5u l=25u b=0  $ 12.5 kohm, as in the second stage
-xfb3n tn un VSS rppd w=0.5u l=25u b=0  $ same as the other side
-xthipn up tp VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2  $ same as the second stage
-xthipp up tp VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2  $ same as the second stage
-xthinn un tn VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2  $ same as the other side
-xthinp un tn VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2  $ same as the other side
+.subckt clock_bus CKP CKN CLK CLKB VDD VSS
 
 * fourth stage, trip points split
 * without a clock every stage rests at its trip point. the split tips the chain toward
 * clk high and clkb low, which closes the ring masters for the preset pairs. at the ss
 * corners it is too small to reach the bus, and the preset state holds all the same.
-xfoupn wp up VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2  $ fanout of two from the third stage
-xfoupp wp up VDD VDD sg13_lv_pmos w=11u l=0.13u ng=2  $ trips high, toward clk high
-xfounn wn un VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2  $ fanout of two from the third stage
-xfounp wn un VDD VDD sg13_lv_pmos w=9u l=0.13u ng=2  $ trips low, toward clkb low
+xfoupn wp CKP VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2  $ fanout of two from the third stage
+xfoupp wp CKP VDD VDD sg13_lv_pmos w=11u l=0.13u ng=2  $ trips high, toward clk high
+xfounn wn CKN VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2  $ fanout of two from the third stage
+xfounp wn CKN VDD VDD sg13_lv_pmos w=9u l=0.13u ng=2  $ trips low, toward clkb low
 
 * bus predrivers
 xprepn vp wp VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2  $ fanout of two into the bus driver
@@ -120,7 +80,7 @@ xbuspp CLK vp VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8  $ twice the nmos
 xbusnn CLKB vn VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4  $ same as the clk driver
 xbusnp CLKB vn VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8  $ same as the clk driver
 
-.ends clock_receiver
+.ends clock_bus
 
 
 .subckt preset_retimer PRESET CLK SET SETB VDD VSS

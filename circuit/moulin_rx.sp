@@ -1,5 +1,6 @@
 .include bias.sp
 .include lnta.sp
+.include clock_rx.sp
 .include lo_core.sp
 .include ota.sp
 .include tia.sp
@@ -11,7 +12,8 @@
 * Loop ports are tied here: feedback to the outputs, CMFB output to its control node.
 xbias IBIAS VCM3 VCM6 IBL IBO0 IBO1 IBO2 IBO3 IBO4 IBO5 VDD VSS bias
 xlnta RFIN AP AN BP BN CP CN IBL VDD VSS lnta
-xcore CLKP CLKN PRESET AP AN BP BN CP CN IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 RING VDD VSS lo_core
+xclock CLKP CLKN CKP CKN VDD VSS clock_rx
+xcore CKP CKN PRESET AP AN BP BN CP CN IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 RING VDD VSS lo_core
 xtia0 IN0 IN4 T0P T0N VCM3 IBO0 VDD VSS T0P T0N TIA0_CM TIA0_CM tia
 xtia1 IN1 IN5 T1P T1N VCM3 IBO1 VDD VSS T1P T1N TIA1_CM TIA1_CM tia
 xtia2 IN2 IN6 T2P T2N VCM3 IBO2 VDD VSS T2P T2N TIA2_CM TIA2_CM tia
