@@ -1,5 +1,6 @@
 * lnta match, group transconductance, noise and supply current
 
+.include ../circuit/bias.sp
 .include ../circuit/lnta.sp
 
 .param fref=433.92e6
@@ -8,7 +9,11 @@
 .param qsource=10
 
 vsup vdd 0 {vdd}
-ibl ibl 0 20u
+
+* bias block on its own supply, so that vsup carries the lnta current alone
+vbsup vddb 0 {vdd}
+iref vddb ibias 20u
+xbias ibias vcm3 vcm6 vbl ibo0 ibo1 ibo2 ibo3 ibo4 ibo5 vddb 0 bias
 
 * simulation temperature, for the source noise reference
 btemp ntemp 0 v=temper
@@ -21,7 +26,7 @@ rsource emf rfin {rsource}
 lsource rfin 0 {lsource}
 rloss rfin 0 {qsource*2*3.14159265*fref*lsource}
 
-xdut rfin ap an bp bn cp cn ibl vdd 0 lnta
+xdut rfin ap an bp bn cp cn vbl vdd 0 lnta
 
 * switch and tia input
 * Each pin sees an on switch into the TIA virtual ground at 0.30 V, taken as a resistor. The group B
@@ -58,6 +63,10 @@ let idd_ma = -i(vsup)*1e3
 let gm_cg_ms = @n.xdut.xa1.xcg.nsg13_lv_nmos[gm]*1e3
 let gmb_cg_ms = @n.xdut.xa1.xcg.nsg13_lv_nmos[gmb]*1e3
 let gm_inv_ms = (@n.xdut.xa1.xinvn.nsg13_lv_nmos[gm]+@n.xdut.xa1.xinvp.nsg13_lv_pmos[gm])*1e3
+let gm_invn_ms = @n.xdut.xa1.xinvn.nsg13_lv_nmos[gm]*1e3
+let gm_invp_ms = @n.xdut.xa1.xinvp.nsg13_lv_pmos[gm]*1e3
+let gm_ref_ms = @n.xbias.xgmref.nsg13_lv_nmos[gm]*1e3
+let id_ref_ua = @n.xbias.xgmref.nsg13_lv_nmos[ids]*1e6
 let id_cg_ua = @n.xdut.xa1.xcg.nsg13_lv_nmos[ids]*1e6
 let id_inv_ua = @n.xdut.xa1.xinvn.nsg13_lv_nmos[ids]*1e6
 let vd_cg = v(xdut.xa1.d)
@@ -65,6 +74,7 @@ let vb_cg = v(xdut.vb)
 let kelvin = v(ntemp)+273.15
 set kelvin = $&kelvin
 print idd_ma gm_cg_ms gmb_cg_ms gm_inv_ms id_cg_ua id_inv_ua vd_cg vb_cg
+print gm_invn_ms gm_invp_ms gm_ref_ms id_ref_ua
 
 * match and transconductance at flo, 3 flo and 5 flo
 ac lin 1 433.92e6 433.92e6
