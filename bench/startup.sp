@@ -32,7 +32,7 @@ xpre2n preset preset_mid 0 0 sg13_lv_nmos w=1u l=0.13u
 xpre2p preset preset_mid vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 xclock clkp clkn ckp ckn vdd 0 clock_rx
-xcore ckp ckn preset ap an bp bn cp cn in0 in1 in2 in3 in4 in5 in6 in7 ring vdd 0 lo_core
+xcore ckp ckn preset ap an bp bn cp cn in0 in1 in2 in3 in4 in5 in6 in7 ring overlap vdd 0 lo_core
 
 * lnta outputs, held at the tia common mode through 1 kohm
 vlnta lnta_cm 0 0.3
@@ -55,9 +55,10 @@ rin6 in6 tia_cm 50
 rin7 in7 tia_cm 50
 
 cring ring 0 20f
+coverlap overlap 0 20f
 
 .save v(xcore.lo0) v(xcore.lo1) v(xcore.lo2) v(xcore.lo3) v(xcore.lo4) v(xcore.lo5) v(xcore.lo6) v(xcore.lo7)
-+ i(vsupply)
++ i(vsupply) v(xcore.adjacent) v(overlap)
 
 .control
 set num_threads=1
@@ -126,6 +127,15 @@ echo "good_phases = $&good"
 meas tran supply_current avg i(vsupply) from=$&window to=$&tstop
 let supply = -1000*supply_current
 echo "supply_ma = $&supply"
+
+* overlap monitor, quiet with one token
+meas tran adjacent_top max v(xcore.adjacent) from=$&window to=$&tstop
+meas tran overlap_top max v(overlap) from=$&window to=$&tstop
+meas tran overlap_bottom min v(overlap) from=$&window to=$&tstop
+let adjacent_peak = adjacent_top/vsupply
+let overlap_swing = (overlap_top - overlap_bottom)/vsupply
+echo "adjacent_peak = $&adjacent_peak"
+echo "overlap_swing = $&overlap_swing"
 .endc
 
 .end

@@ -1,4 +1,4 @@
-.subckt lo_core CKP CKN PRESET AP AN BP BN CP CN IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 RING VDD VSS
+.subckt lo_core CKP CKN PRESET AP AN BP BN CP CN IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 RING OVERLAP VDD VSS
 
 * clock and preset
 xbus CKP CKN CLK CLKB VDD VSS clock_bus
@@ -30,6 +30,10 @@ xdriver7 q7 lo7 tap7 VDD VSS lo_driver
 * ring monitor
 xmonitor tap0 SET RING VDD VSS ring_divider
 
+* overlap monitor, phases 0 and 1 both high
+xadjacent tap0 tap1 adjacent VDD VSS overlap_detector
+xoverlap adjacent SETB OVERLAP VDD VSS overlap_divider
+
 * mixer, phase s: a to in(s-1), b to in(s), c to in(s+1), inverted inputs four slots on
 xmixer0 lo0 AP AN BP BN CP CN IN7 IN3 IN0 IN4 IN1 IN5 VSS switch_phase
 xmixer1 lo1 AP AN BP BN CP CN IN0 IN4 IN1 IN5 IN2 IN6 VSS switch_phase
@@ -39,20 +43,6 @@ xmixer4 lo4 AP AN BP BN CP CN IN3 IN7 IN4 IN0 IN5 IN1 VSS switch_phase
 xmixer5 lo5 AP AN BP BN CP CN IN4 IN0 IN5 IN1 IN6 IN2 VSS switch_phase
 xmixer6 lo6 AP AN BP BN CP CN IN5 IN1 IN6 IN2 IN7 IN3 VSS switch_phase
 xmixer7 lo7 AP AN BP BN CP CN IN6 IN2 IN7 IN3 IN0 IN4 VSS switch_phase
-
-* estimated wire loads
-xwire_clk CLK VSS cparasitic c=40f
-xwire_clkb CLKB VSS cparasitic c=40f
-xwire_set SET VSS cparasitic c=20f
-xwire_setb SETB VSS cparasitic c=20f
-xwire_lo0 lo0 VSS cparasitic c=30f
-xwire_lo1 lo1 VSS cparasitic c=30f
-xwire_lo2 lo2 VSS cparasitic c=30f
-xwire_lo3 lo3 VSS cparasitic c=30f
-xwire_lo4 lo4 VSS cparasitic c=30f
-xwire_lo5 lo5 VSS cparasitic c=30f
-xwire_lo6 lo6 VSS cparasitic c=30f
-xwire_lo7 lo7 VSS cparasitic c=30f
 
 .ends lo_core
 
@@ -69,13 +59,14 @@ xfounn wn CKN VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2  $ fanout of two from the t
 xfounp wn CKN VDD VDD sg13_lv_pmos w=9u l=0.13u ng=2  $ trips low, toward clkb low
 
 * bus predrivers
+* larger predrivers load the fourth stage enough to lose clock pulses at ss_cold.
 xprepn vp wp VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2  $ fanout of two into the bus driver
 xprepp vp wp VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4  $ twice the nmos
 xprenn vn wn VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2  $ same as the other side
 xprenp vn wn VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4  $ same as the other side
 
 * clock bus drivers
-xbuspn CLK vp VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4  $ about 150 fF of bus in 15 ps
+xbuspn CLK vp VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4  $ about 250 fF of bus
 xbuspp CLK vp VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8  $ twice the nmos
 xbusnn CLKB vn VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4  $ same as the clk driver
 xbusnp CLKB vn VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8  $ same as the clk driver
@@ -127,30 +118,33 @@ xinvp Q QN VDD VDD sg13_lv_pmos w=4u l=0.13u  $ twice the nmos
 .subckt ring_flop X SETN SETP CLK CLKB Q VDD VSS
 
 * master, open while clk is low
-xmtn X CLKB a VSS sg13_lv_nmos w=3u l=0.13u ng=2  $ settles the master within the low phase at ss_hot
-xmtp X CLK a VDD sg13_lv_pmos w=4u l=0.13u ng=2  $ passes the high level
-xman b a VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2  $ drives the slave node through its gate
-xmap b a VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2  $ twice the nmos
+xmtn X CLKB a VSS sg13_lv_nmos w=4u l=0.13u ng=2  $ settles the master within the low phase at ss_hot
+xmtp X CLK a VDD sg13_lv_pmos w=6u l=0.13u ng=2  $ passes the high level
+xman b a VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4  $ pulls c down through the slave, so sized with it
+xmap b a VDD VDD sg13_lv_pmos w=16u l=0.13u ng=8  $ pulls c up through the slave
 
 * preset pair
-* it overrides the previous stage only while the master is closed. that is enough to
-* hold the preset state and keeps the set lines light.
+* it overrides the previous stage in both clock phases, so the set lines must be
+* released before the master opens after the retiming edge.
 xsetn a SETN VSS VSS sg13_lv_nmos w=2u l=0.13u  $ stage 0 pull-down, idle elsewhere
 xsetp a SETP VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2  $ pull-up in stages 1 to 7, idle in stage 0
 
 * slave, open while clk is high
-xstn b CLK c VSS sg13_lv_nmos w=4u l=0.13u ng=2  $ launches every lo edge, sized for slope
-xstp b CLKB c VDD sg13_lv_pmos w=5u l=0.13u ng=2  $ passes the high level
-xoqn Q c VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2  $ one lo inverter and the next master
-xoqp Q c VDD VDD sg13_lv_pmos w=10u l=0.13u ng=4  $ twice the nmos
+* every edge device is wide so that c and q switch fast. a slow node lets the threshold
+* of the device that turns off move the edge. the pmos threshold moves about 4.6 mV per
+* nm of length, and the kit's 2 nm length mismatch does not shrink with area.
+xstn b CLK c VSS sg13_lv_nmos w=8u l=0.13u ng=4  $ launches every lo fall, sized for the c slope
+xstp b CLKB c VDD sg13_lv_pmos w=12u l=0.13u ng=6  $ launches every lo rise
+xoqn Q c VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6  $ fast q fall, so the lo pmos turns on sharply
+xoqp Q c VDD VDD sg13_lv_pmos w=30u l=0.13u ng=10  $ fast q rise into the lo inverter
 
 .ends ring_flop
 
 
 .subckt lo_driver IN LO TAP VDD VSS
-xlon LO IN VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8  $ 14 switch units plus wire
-xlop LO IN VDD VDD sg13_lv_pmos w=32u l=0.13u ng=16  $ twice the nmos
-xtapn TAP LO VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ same load on every phase, only tap0 is used
+xlon LO IN VSS VSS sg13_lv_nmos w=24u l=0.13u ng=12  $ 14 switch units plus wire
+xlop LO IN VDD VDD sg13_lv_pmos w=64u l=0.13u ng=32  $ rise about as fast as the fall
+xtapn TAP LO VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ same load on every phase, tap0 and tap1 feed the monitors
 xtapp TAP LO VDD VDD sg13_lv_pmos w=1u l=0.13u  $ twice the nmos
 .ends lo_driver
 
@@ -170,6 +164,75 @@ xoutbn RING out VSS VSS sg13_lv_nmos w=3u l=0.13u  $ drives the control logic in
 xoutbp RING out VDD VDD sg13_lv_pmos w=6u l=0.13u  $ twice the nmos
 
 .ends ring_divider
+
+
+.subckt overlap_detector TAPA TAPB ADJACENT VDD VSS
+
+* nor of the two inverted phases
+* the weak series pull-up lets the nor output reach the next trip point only when both
+* phases stay high for about a quarter slot, which the normal hand-over never does.
+xnorpa mid TAPA VDD VDD sg13_lv_pmos w=0.3u l=0.6u  $ weak, about a quarter slot to the trip point
+xnorpb both TAPB mid VDD sg13_lv_pmos w=0.3u l=0.6u  $ same as the other input
+xnorna both TAPA VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ clears the nor output within a few ps
+xnornb both TAPB VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ same as the other input
+
+* output buffer
+xbufan late both VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ light load on the nor output
+xbufap late both VDD VDD sg13_lv_pmos w=1u l=0.13u  $ twice the nmos
+xbufbn ADJACENT late VSS VSS sg13_lv_nmos w=1u l=0.13u  $ divider clock input
+xbufbp ADJACENT late VDD VDD sg13_lv_pmos w=2u l=0.13u  $ twice the nmos
+
+.ends overlap_detector
+
+
+.subckt overlap_divider IN CLEARB OVERLAP VDD VSS
+
+* held at q low while the ring is preset
+* with q high, a stage whose clock rests high would flip when the preset is released, and
+* the input here rests low for good.
+xdiv1 d1 IN r1 d1 CLEARB VDD VSS tspc_clear
+xdiv2 d2 r1 r2 d2 CLEARB VDD VSS tspc_clear
+xdiv3 d3 r2 r3 d3 CLEARB VDD VSS tspc_clear
+xdiv4 d4 r3 r4 d4 CLEARB VDD VSS tspc_clear
+
+* output buffer
+xoutan out r4 VSS VSS sg13_lv_nmos w=1u l=0.13u  $ light load on the last flop
+xoutap out r4 VDD VDD sg13_lv_pmos w=2u l=0.13u  $ twice the nmos
+xoutbn OVERLAP out VSS VSS sg13_lv_nmos w=3u l=0.13u  $ drives the control logic input and wire
+xoutbp OVERLAP out VDD VDD sg13_lv_pmos w=6u l=0.13u  $ twice the nmos
+
+.ends overlap_divider
+
+
+.subckt tspc_clear D CLK Q QN CLEARB VDD VSS
+
+* input stage
+xinp1 in1 D VDD VDD sg13_lv_pmos w=2u l=0.13u  $ same as the ring monitor divider
+xinp2 x CLK in1 VDD sg13_lv_pmos w=2u l=0.13u  $ same as the data device
+xinn x D VSS VSS sg13_lv_nmos w=1u l=0.13u  $ half the stack
+
+* precharge stage
+xprep y CLK VDD VDD sg13_lv_pmos w=2u l=0.13u  $ same as the input stage
+xpren1 y x in2 VSS sg13_lv_nmos w=2u l=0.13u  $ same as the input stage
+xpren2 in2 CLK VSS VSS sg13_lv_nmos w=2u l=0.13u  $ same as the input stage
+
+* output stage
+xoutp QN y VDD VDD sg13_lv_pmos w=2u l=0.13u  $ same as the input stage
+xoutn1 QN CLK in3 VSS sg13_lv_nmos w=2u l=0.13u  $ same as the input stage
+xoutn2 in3 y VSS VSS sg13_lv_nmos w=2u l=0.13u  $ same as the input stage
+
+* asynchronous clear, q low
+xclear QN CLEARB VDD VDD sg13_lv_pmos w=2u l=0.13u  $ qn is floating while the clock is low
+
+* keeper
+* qn floats while the clock rests low, which it does for good without an overlap.
+xkeepn QN Q VSS VSS sg13_lv_nmos w=0.15u l=1u  $ far weaker than the output stage
+xkeepp QN Q VDD VDD sg13_lv_pmos w=0.15u l=1u  $ same as the nmos
+
+xinvn Q QN VSS VSS sg13_lv_nmos w=1u l=0.13u  $ next divider clock only
+xinvp Q QN VDD VDD sg13_lv_pmos w=2u l=0.13u  $ twice the nmos
+
+.ends tspc_clear
 
 
 .subckt tspc_slow D CLK Q QN FORCE VDD VSS

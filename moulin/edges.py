@@ -1,4 +1,15 @@
+import argparse
+import sys
+from pathlib import Path
+
 import numpy as np
+
+from moulin.raw import RawError, read_log_values, read_traces
+
+THRESHOLD = 0.75
+WEIGHTS = np.array([41, 29, 0, -29, -41, -29, 0, 29], dtype=float)
+PHASES = [f"v(xcore.lo{index})" for index in range(8)]
+CLOCK = "v(xcore.clk)"
 
 
 def crossings(time, value, level, direction):
@@ -71,3 +82,145 @@ def skew(edges, period, step):
         offsets = np.where(offsets > period / 2, offsets - period, offsets)
         errors.append(offsets.mean() if offsets.size else np.nan)
     return np.array(errors)
+
+
+def edge_delays(time, clock, phases, level, start, clock_level):
+    """Rise and fall delays of each phase from the clock edge that launches it.
+
+    Each phase's first rise after start and the fall after it are referred to the last clock edge ahead of
+    them. Phase k must be launched k clock edges after phase 0, and its fall one clock edge after its rise.
+    """
+    clock_edges = crossings(time, clock, clock_level, +1)
+    count = len(phases)
+    rise, fall, launch = np.empty(count), np.empty(count), np.empty(count, dtype=int)
+    for index, value in enumerate(phases):
+        rises = crossings(time, value, level, +1)
+        rises = rises[rises >= start]
+        if rises.size == 0:
+            raise ValueError(f"phase {index} does not rise after {start:.4g} s")
+        falls = crossings(time, value, level, -1)
+        falls = falls[falls > rises[0]]
+        if falls.size == 0:
+            raise ValueError(f"phase {index} does not fall after its rise")
+        for edge, result, offset in ((rises[0], rise, 0), (falls[0], fall, 1)):
+            ahead = np.nonzero(clock_edges < edge)[0]
+            if ahead.size == 0:
+                raise ValueError(f"phase {index}: no clock edge ahead of its edges")
+            if offset == 0:
+                launch[index] = ahead[-1]
+            elif ahead[-1] != launch[index] + 1:
+                raise ValueError(f"phase {index} falls {ahead[-1] - launch[index]} clock edges after its rise, expected 1")
+            result[index] = edge - clock_edges[ahead[-1]]
+    order = (launch - launch[0]) % count
+    if np.any(order != np.arange(count)) or np.ptp(launch) >= count:
+        raise ValueError(f"phases launched out of ring order: clock edges {list(launch - launch.min())}")
+    return rise, fall, launch
+
+
+def edge_errors(time, clock, phases, level, start, clock_level, step):
+    """Rise and fall delays over two ring periods from start, less their drift and common offsets.
+
+    A delay that drifts at a steady rate between the two periods is taken out at that rate, and the
+    two periods are averaged. The common offsets are one for the rises and one for the falls.
+    """
+    count = len(phases)
+    rise_first, fall_first, launch_first = edge_delays(time, clock, phases, level, start, clock_level)
+    rise_second, fall_second, launch_second = edge_delays(time, clock, phases, level, start + count * step, clock_level)
+    if np.any(launch_second != launch_first + count):
+        raise ValueError("the second ring period does not follow the first")
+    drift = np.mean(np.concatenate([rise_second - rise_first, fall_second - fall_first])) / count
+    rise = (rise_first + rise_second) / 2 - drift * launch_first
+    fall = (fall_first + fall_second) / 2 - drift * launch_first
+    return rise - rise.mean(), fall - fall.mean()
+
+
+def staircase_harmonic(rise, fall, step, harmonic, weights=WEIGHTS):
+    """Fourier coefficient of the weighted sum of the phase pulses, each high from its rise to its fall."""
+    omega = 2 * np.pi / (len(weights) * step)
+    return np.sum(weights * (np.exp(-1j * harmonic * omega * fall) - np.exp(-1j * harmonic * omega * rise))) / harmonic
+
+
+def rejection_db(rise_errors, fall_errors, step, harmonic):
+    """HRR of the I and Q staircases built from the edge errors, the worse of the two, in dB.
+
+    Phase k rises at k steps and falls a step later, each edge moved by its error. Q takes the weights
+    two slots later than I.
+    """
+    rise_errors, fall_errors = np.asarray(rise_errors, dtype=float), np.asarray(fall_errors, dtype=float)
+    if rise_errors.shape != (8,) or fall_errors.shape != (8,) or not np.all(np.isfinite([rise_errors, fall_errors])):
+        raise ValueError("eight finite rise and fall errors are needed")
+    slots = np.arange(8) * step
+    rise, fall = slots + rise_errors, slots + step + fall_errors
+    worst = np.inf
+    for shift in (0, 2):
+        weights = np.roll(WEIGHTS, shift)
+        wanted = abs(staircase_harmonic(rise, fall, step, 1, weights))
+        unwanted = abs(staircase_harmonic(rise, fall, step, harmonic, weights))
+        worst = min(worst, 20 * np.log10(wanted / max(unwanted, 1e-300)))
+    return worst
+
+
+def stage_lines(rise_errors):
+    """Amplitudes of the period-2 and period-4 parts of the eight rising-edge errors."""
+    rise_errors = np.asarray(rise_errors, dtype=float)
+    if rise_errors.shape != (8,) or not np.all(np.isfinite(rise_errors)):
+        raise ValueError("eight finite rise errors are needed")
+    spectrum = np.fft.fft(rise_errors) / 8
+    return abs(spectrum[4]), 2 * abs(spectrum[2])
+
+
+def measure(traces, step, start, clock_level):
+    rise, fall = edge_errors(traces["time"], traces[CLOCK], [traces[name] for name in PHASES], THRESHOLD, start, clock_level, step)
+    period2, period4 = stage_lines(rise)
+    errors = np.concatenate([rise, fall])
+    figures = {f"rise{index}_ps": rise[index] * 1e12 for index in range(8)}
+    figures.update({f"fall{index}_ps": fall[index] * 1e12 for index in range(8)})
+    figures.update(
+        edge_rms_ps=np.sqrt(np.mean(errors**2)) * 1e12,
+        edge_worst_ps=np.max(np.abs(errors)) * 1e12,
+        edge_hrr3_db=rejection_db(rise, fall, step, 3),
+        edge_hrr5_db=rejection_db(rise, fall, step, 5),
+        period2_ps=period2 * 1e12,
+        period4_ps=period4 * 1e12,
+    )
+    return figures
+
+
+def pooled_rms(logs):
+    """Rms over every edge of every mismatch sample, from the edge_rms_ps that each run printed."""
+    values = [read_log_values(path, ["edge_rms_ps"])["edge_rms_ps"] for path in logs]
+    if not values:
+        raise ValueError("no run log to pool")
+    return float(np.sqrt(np.mean(np.square(values)))), len(values)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m moulin.edges")
+    commands = parser.add_subparsers(dest="command", required=True)
+    run = commands.add_parser("run")
+    run.add_argument("folder", type=Path)
+    pool = commands.add_parser("pool")
+    pool.add_argument("folders", type=Path, nargs="+")
+    arguments = parser.parse_args(argv)
+
+    try:
+        if arguments.command == "pool":
+            for folder in arguments.folders:
+                logs = sorted(path for path in folder.rglob("post.log") if "_sample_" in path.parent.name)
+                rms, count = pooled_rms(logs)
+                print(f"{folder}: edge rms over {count} runs = {rms:.3f} ps")
+            return 0
+        values = read_log_values(arguments.folder / "run.log", ["tclk", "tstart", "vsupply"])
+        traces = read_traces(arguments.folder / "edges.raw", [CLOCK] + PHASES)
+        figures = measure(traces, values["tclk"], values["tstart"], values["vsupply"] / 2)
+    except (RawError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from moulin.edges import crossings, duty, good_phases, phase_edges, skew
+from moulin.edges import crossings, duty, edge_errors, good_phases, main, phase_edges, rejection_db, skew, stage_lines
 
 STEP = 288.07e-12
 PERIOD = 8 * STEP
@@ -69,3 +69,116 @@ def test_duty_and_skew():
     assert errors * 1e12 == pytest.approx(np.array(shifts) * 1e12, abs=0.01)
     rise, fall = edges[0]
     assert duty(rise, fall, PERIOD) == pytest.approx([1 / 8] * len(rise), abs=1e-3)
+
+
+def clocked_ring(rise_shifts, fall_shifts, order=range(8)):
+    """Clock and phases of a running ring whose edges lag their clock edge by 100 ps plus a shift."""
+    time = np.arange(0, 4 * PERIOD, 0.25e-12)
+    clock = trapezoid(time, -EDGE / 2, STEP / 2, STEP)
+    phases = []
+    for slot in order:
+        start = slot * STEP + 100e-12 + rise_shifts[slot]
+        phases.append(trapezoid(time, start, STEP + fall_shifts[slot] - rise_shifts[slot], PERIOD))
+    return time, clock, phases
+
+
+def errors_of(time, clock, phases):
+    return edge_errors(time, clock, phases, 0.75, PERIOD, 0.6, STEP)
+
+
+def test_edge_errors_known_answer():
+    rise_shifts = np.array([0.0, 1.0, 0.0, -2.0, 0.0, 0.0, 0.5, 0.0]) * 1e-12
+    fall_shifts = np.array([0.0, 0.0, 3.0, 0.0, 0.0, -1.0, 0.0, 0.0]) * 1e-12
+    rise, fall = errors_of(*clocked_ring(rise_shifts, fall_shifts))
+    assert rise * 1e12 == pytest.approx((rise_shifts - rise_shifts.mean()) * 1e12, abs=0.01)
+    assert fall * 1e12 == pytest.approx((fall_shifts - fall_shifts.mean()) * 1e12, abs=0.01)
+
+
+def test_edge_errors_take_out_a_steady_drift():
+    shifts = np.array([0.0, 1.0, 0.0, -2.0, 0.0, 0.0, 0.5, 0.0]) * 1e-12
+    time, clock, phases = clocked_ring(shifts, shifts)
+    # every edge 0.1 ps later per clock period, as a settling clock receiver gives
+    drift = 0.1e-12 / STEP
+    stretched = [np.interp(time, time + drift * time, phase) for phase in phases]
+    rise, fall = errors_of(time, clock, stretched)
+    assert rise * 1e12 == pytest.approx((shifts - shifts.mean()) * 1e12, abs=0.02)
+    assert fall * 1e12 == pytest.approx((shifts - shifts.mean()) * 1e12, abs=0.02)
+
+
+def test_edge_errors_fail_on_a_missing_or_misplaced_phase():
+    shifts = np.zeros(8)
+    time, clock, phases = clocked_ring(shifts, shifts)
+    phases[4] = np.zeros_like(phases[4])
+    with pytest.raises(ValueError, match="phase 4"):
+        errors_of(time, clock, phases)
+    order = list(range(8))
+    order[2], order[5] = order[5], order[2]
+    with pytest.raises(ValueError, match="ring order"):
+        errors_of(*clocked_ring(shifts, shifts, order))
+
+
+def test_rejection_of_ideal_and_alternating_edges():
+    zero = np.zeros(8)
+    assert rejection_db(zero, zero, STEP, 3) > 75
+    assert rejection_db(zero, zero, STEP, 5) > 75
+    # even clock edges 0.5 ps late and odd ones 0.5 ps early move the rise of phase k and the fall before it
+    boundary = np.where(np.arange(8) % 2 == 0, 0.5e-12, -0.5e-12)
+    rise, fall = boundary, np.roll(boundary, -1)
+    assert rejection_db(rise, fall, STEP, 3) == pytest.approx(56.6, abs=0.5)
+    assert rejection_db(rise, fall, STEP, 5) == pytest.approx(57.8, abs=0.5)
+    assert rejection_db(2 * rise, 2 * fall, STEP, 3) == pytest.approx(56.6 - 6.0, abs=0.5)
+
+
+@pytest.mark.parametrize("moved", [0, 2])
+def test_rejection_takes_the_worse_of_i_and_q(moved):
+    # a 1 ps late rise in a slot of weight 41 for one output and of weight 0 for the other
+    rise = np.zeros(8)
+    rise[moved] = 1e-12
+    other = 2 - moved
+    single = rejection_db(rise, np.zeros(8), STEP, 3)
+    swapped = np.zeros(8)
+    swapped[other] = 1e-12
+    assert single == pytest.approx(rejection_db(swapped, np.zeros(8), STEP, 3), abs=0.01)
+    assert single < 62
+
+
+def test_stage_lines():
+    alternating = np.where(np.arange(8) % 2 == 0, 0.5e-12, -0.5e-12)
+    period2, period4 = stage_lines(alternating)
+    assert period2 * 1e12 == pytest.approx(0.5, abs=1e-6)
+    assert period4 * 1e12 == pytest.approx(0.0, abs=1e-6)
+    period2, period4 = stage_lines(0.2e-12 * np.cos(np.pi * np.arange(8) / 2) + 0.1e-12 * np.sin(np.pi * np.arange(8) / 2))
+    assert period2 * 1e12 == pytest.approx(0.0, abs=1e-6)
+    assert period4 * 1e12 == pytest.approx(np.hypot(0.2, 0.1), abs=1e-6)
+
+
+@pytest.mark.parametrize("errors", [np.zeros(7), np.array([0.0] * 7 + [np.nan])])
+def test_garbled_edge_vectors_fail(errors):
+    with pytest.raises(ValueError):
+        stage_lines(errors)
+    with pytest.raises(ValueError):
+        rejection_db(errors, np.zeros(8), STEP, 3)
+
+
+def test_run_without_waveforms_fails(tmp_path):
+    (tmp_path / "run.log").write_text("tclk = 2.8807e-10\ntstart = 4.6e-09\nvsupply = 1.2\n")
+    assert main(["run", str(tmp_path)]) == 1
+
+
+def test_mismatch_sigma_follows_the_area_law():
+    from moulin.sensitivity import sigma
+
+    assert sigma(0.0039, "delvto", 4e-6, 0.13e-6, 1) == pytest.approx(0.0039 / np.sqrt(0.52))
+    assert sigma(0.0039, "delvto", 4e-6, 0.13e-6, 4) == pytest.approx(0.0039 / np.sqrt(2.08))
+    assert sigma(2e-9, "l", 40e-6, 1e-6, 1) == pytest.approx(2e-9)
+
+
+def test_garbled_mismatch_library_fails(tmp_path):
+    from moulin.sensitivity import coefficients
+
+    (tmp_path / "sg13g2_moslv_mismatch.lib").write_text(".param sg13g2_lv_nmos_delvto_mm = 0.0039\n")
+    (tmp_path / "sg13g2_moslv_mod_mismatch.lib").write_text("")
+    with pytest.raises(ValueError):
+        coefficients(tmp_path)
+    with pytest.raises(OSError):
+        coefficients(tmp_path / "nokit")
