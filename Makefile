@@ -2,12 +2,14 @@ SIGNOFF ?= signoff
 CONFIG := signoff/moulin_rx.toml
 HARM ?= 3
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+CROSSED := lnta_ac bias_op startup tia_loop sum_loop powerup
 
 # mismatch filters the sign-off output, which must not hide a failed run
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all rtl python typical corners mismatch layout extract budget datasheet test signoff clean
+.PHONY: all rtl python typical corners mismatch edges crossed nodeset layout extract budget datasheet test signoff clean
 
 all: rtl python
 
@@ -24,23 +26,48 @@ build/requirements.stamp: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r $<
 	touch $@
 
-typical: rtl python
+typical: rtl python layout
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt --out build/typical
 
-corners: rtl python
+corners: rtl python layout
 	$(SIGNOFF) sim $(CONFIG) channel --out build/corners
 
-mismatch: rtl python
+mismatch: rtl python layout
 	@case "$(HARM)" in 3|5) ;; *) echo "HARM must be 3 or 5"; exit 1;; esac
 	$(SIGNOFF) sim $(CONFIG) agreement --corner tt --out build/mismatch | grep -E "hrr$(HARM)_db|sample|SIGNOFF|error" 
 
-layout extract budget datasheet:
+edges: python
+	$(SIGNOFF) sim signoff/lo_core.toml edges --corner tt --samples 20 $(if $(JOBS),-j $(JOBS)) --out build/edges/tt
+	$(SIGNOFF) sim signoff/lo_core.toml edges --corner ss_cold --samples 20 $(if $(JOBS),-j $(JOBS)) --out build/edges/ss_cold
+	$(SIGNOFF) sim signoff/lo_core.toml sensitivity --corner tt,ss_cold -j 1 --out build/edges/sensitivity
+	$(PYTHON) -m moulin.edges pool build/edges/tt build/edges/ss_cold
+	@grep -h "predicted_rms_ps" build/edges/sensitivity/spec/sensitivity/*/command.log
+
+# preset-state operating point of the whole receiver, remade whenever a block changes
+nodeset: rtl python layout
+	$(SIGNOFF) sim $(CONFIG) nodeset --corner ss_cold --out build/nodeset
+	$(PYTHON) -m moulin.nodeset build/nodeset/spec/nodeset/ss_cold/nodes.txt bench/receiver_nodeset.inc --corner ss_cold
+
+# each block's shortest bench at the crossed corners, outside the sign-off
+crossed: rtl python layout
+	@status=0; for bench in $(CROSSED); do \
+		$(SIGNOFF) sim bench/crossed.toml $$bench --out build/crossed/$$bench || status=1; done; exit $$status
+
+layout:
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd output=build/layout/lo_core.gds -r layout/lo_core.py
+
+extract: layout
+	$(SIGNOFF) run signoff/lo_core.toml --only drc,lvs,pex
+	$(SIGNOFF) extract signoff/lo_core.toml lo_core
+
+budget datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 test: python
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl python
+signoff: rtl python layout
 	@status=0; for config in signoff/moulin_rx.toml signoff/lo_core.toml; do \
 		$(SIGNOFF) run $$config || status=1; done; exit $$status
 

@@ -14,7 +14,8 @@ venv_c env_c 0 0
 .csparam stim_t_a={t_a}
 .csparam stim_t_b={t_b}
 
-.tran 2p {t_b+tw+0.5n} 0 4p
+* the step follows the truncation error, which the 20 ps cap leaves free
+.tran 2p {t_b+tw+0.5n} 0 20p
 .control
 run
 write agreement.raw v(ioutp) v(ioutn) v(qoutp) v(qoutn)

@@ -16,7 +16,8 @@ venv_c env_c 0 pwl(0 0 {t_b+tw} 0 {t_b+tw+ramp} 1)
 .csparam stim_t_c={t_c}
 .csparam window={tw}
 
-.tran 2p {t_c+tw+0.5n} 0 4p
+* the step follows the truncation error, which the 20 ps cap leaves free
+.tran 2p {t_c+tw+0.5n} 0 20p
 .control
 run
 write channel.raw v(ioutp) v(ioutn) v(qoutp) v(qoutn)

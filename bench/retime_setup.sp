@@ -27,7 +27,7 @@ xpre2n preset preset_mid 0 0 sg13_lv_nmos w=1u l=0.13u
 xpre2p preset preset_mid vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 xclock clkp clkn ckp ckn vdd 0 clock_rx
-xcore ckp ckn preset ap an bp bn cp cn in0 in1 in2 in3 in4 in5 in6 in7 ring vdd 0 lo_core
+xcore ckp ckn preset ap an bp bn cp cn in0 in1 in2 in3 in4 in5 in6 in7 ring overlap vdd 0 lo_core
 
 * lnta outputs and tia virtual grounds at 0.3 V
 vcm cm 0 0.3
@@ -54,11 +54,13 @@ cring ring 0 20f
 set num_threads=1
 
 * capture edge and preset driver delay, kept as variables because every run opens a new plot
-tran 5p 1.3n
+tran 5p 2n
 let half = vsupply/2
 meas tran source_edge when v(preset_src)=$&half fall=1
 meas tran preset_edge when v(preset)=$&half fall=1
-meas tran capture when v(xcore.clk)=$&half rise=1 from=0.9n
+* the capture edge is taken after 1.5 ns, because the ac-coupled clock chain gives one
+* early edge and then starts only near 1.3 ns at the slow corners
+meas tran capture when v(xcore.clk)=$&half rise=1 from=1.5n
 let value = capture - (preset_edge - source_edge)
 set base = "$&value"
 let value = capture + 7.2*tclk
@@ -73,11 +75,39 @@ set failures = 0
 set crossings = 0
 set last_stage = -1
 
-* the preset edge at the pin steps from 80 to 42 ps before the internal clk edge, across
-* the first flop's sampling point at tt. the ring must hold one token in two
-* successive clock periods, and the token must move one stage between them. the stage
-* that holds the token moves on by one where the sweep crosses the sampling point.
-foreach offset -80 -78 -76 -74 -72 -70 -68 -66 -64 -62 -60 -58 -56 -54 -52 -50 -48 -46 -44 -42
+* the sampling point is found by bisection between two releases one clock period apart,
+* which the ring takes one stage apart. the span lies 252 ps before to 36 ps after the
+* internal clk edge, because the slow corners sample up to 200 ps early. twelve releases in 2 ps steps then cross it. every release must leave one token
+* in two successive clock periods, moved on by one stage between them. the search state
+* is kept in variables, as above.
+set early = -252
+set late = 36
+set center = 0
+set stage_early = -1
+set stage_late = -1
+set failures = 0
+set crossings = 0
+set last_stage = -1
+set trial = 0
+while $trial lt 21
+  if $trial eq 0
+    set offset = $early
+  end
+  if $trial eq 1
+    set offset = $late
+  end
+  if ($trial gt 1) and ($trial lt 9)
+    let value = ($early + $late)/2
+    set offset = "$&value"
+  end
+  if $trial eq 9
+    let value = floor(($early + $late)/2 + 0.5)
+    set center = "$&value"
+  end
+  if $trial ge 9
+    let value = $center - 12 + 2*($trial - 9)
+    set offset = "$&value"
+  end
   let value = $base + $offset*1e-12
   alterparam trelease = $&value
   reset
@@ -115,10 +145,36 @@ foreach offset -80 -78 -76 -74 -72 -70 -68 -66 -64 -62 -60 -58 -56 -54 -52 -50 -
   echo "offset_ps = $offset token_stage = $&stage one_token = $&one_token"
   let value = $failures + 1 - one_token
   set failures = "$&value"
-  let value = $crossings + (stage ne $last_stage) * ($last_stage ge 0)
-  set crossings = "$&value"
-  set last_stage = "$&stage"
+  if $trial eq 0
+    set stage_early = "$&stage"
+  end
+  if $trial eq 1
+    set stage_late = "$&stage"
+  end
+  if ($trial gt 1) and ($trial lt 9)
+    if stage eq $stage_early
+      set early = $offset
+    else
+      set late = $offset
+    end
+  end
+  if $trial ge 9
+    let value = $crossings + (stage ne $last_stage) * ($last_stage ge 0)
+    set crossings = "$&value"
+    set last_stage = "$&stage"
+  end
+  let value = $trial + 1
+  set trial = "$&value"
 end
+let apart = $stage_early - $stage_late
+if apart lt 0
+  let apart = apart + 8
+end
+let search_ok = apart eq 1
+echo "sampling_point_ps = $center"
+echo "search_ok = $&search_ok"
+let value = $failures + 1 - search_ok
+set failures = "$&value"
 echo "retime_failures = $failures"
 echo "window_crossings = $crossings"
 .endc

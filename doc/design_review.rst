@@ -100,3 +100,105 @@ calculation. The last column names the run or test that covers it now, or says t
        5fLO + 5 bins, wanted tones at bins 1, 3 and 5, floor from the unused odd bins 7 to 15.
      - ``channel`` and ``agreement`` stimulus; ``tests/test_channel.py``. The channel run prints
        ring_spur_dbc, the largest even-bin level, to show the spur.
+
+Review of the first transistor receiver
+---------------------------------------
+
+The landed receiver was read again with its netlists, the LO waveforms of ``bench/startup.sp`` at tt
+over twelve fixed mismatch seeds, and a whole CI run, and the changed plan was read once more by
+hand calculation and random draws of the boundary model. The rows keep the review's numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The sixteen LO edges at the switch threshold deviate 1.53 ps rms from their common offsets
+       over 12 seeds at tt, against a 0.3 ps budget, so the 99.7 % point of HRR3 is about 45 dB.
+     - blocks binding rows
+     - The per-phase path (slave transmission gate, flip-flop output inverter, LO inverter,
+       switch threshold against LO slope) is sized for at most 0.5 ps at tt and ss_cold before
+       lo_core is drawn, from per-device sensitivities and the kit's mismatch coefficients.
+     - ``bench/edges.sp`` over 20 seeds at tt and ss_cold (``make edges``), with the predicted
+       sigma of the sensitivity step beside it.
+   * - R2
+     - The whole receiver has no DC operating point at ss_cold or at mismatch samples 2 and 3, and
+       loses it at tt with reltol 1e-3.
+     - blocks binding rows
+     - A defined DC state of the clock chain and ring while PRESET is asserted, stated in the netlist
+       or deck with its reason.
+     - ``channel``, ``tuning``, ``agreement`` and ``powerup`` at every corner and seed.
+   * - R3
+     - The self-biased LNTA inverter's gm spans 1.6 to 4.4 mS a unit over the corners, so gain is
+       27.09 dB at ss_hot.
+     - blocks a binding row
+     - Inverter and CG currents from a constant-gm reference on rppd, so that gain follows a
+       resistor ratio, 29 to 33 dB at every corner.
+     - ``channel`` and ``tuning`` at every corner; ``bench/lnta_ac.sp``.
+   * - R4
+     - The floor was read in window B too, where a slow drift still settles, and a bound was referred
+       to bin 1's wanted gain instead of the harmonic's own bin.
+     - blocks HRR validity
+     - Floor from window A's unused odd bins alone, bounds referred to the wanted gain at bin 3 or
+       5, window B's unused bins printed apart as skirt_b_dbc.
+     - ``tests/test_channel.py`` (unequal wanted gains in both orders, a slow drift in window B);
+       ``channel`` prints skirt_b_dbc.
+   * - R5
+     - The four locked release phases give identical LO edges, because the retimer discards the
+       asynchronous input, and the 2 ps sweep ran at tt alone.
+     - degrades start-up margin
+     - The sweep finds each corner's sampling point by bisection over one clock period and crosses
+       it in 2 ps steps at every corner.
+     - Project rows retime_setup and retime_window at every corner.
+   * - R6
+     - Drawing the clock receiver inside lo_core would bring its resistors and MIM capacitors into
+       the drawn cell, while only the bus drivers set per-stage skew.
+     - degrades the layout plan
+     - The receiver's front end is its own schematic cell, clock_rx; lo_core holds only MOS.
+     - lo_core DRC, LVS and extraction; core_startup on the extracted core.
+   * - R7
+     - The whole CI took 39 minutes on 8 cores with ss_cold and two seeds failing early.
+     - blocks CI
+     - The channel run's cost is measured against its floor for a few solver settings and the
+       cheapest that holds the floor is kept; CI prints its wall and CPU minutes.
+     - ``.ci/run`` output.
+   * - R8
+     - A systematic edge pattern (even stages 0.5 ps late, odd 0.5 ps early) gives about 57 dB of
+       HRR3 and HRR5 with no mismatch.
+     - blocks binding rows
+     - The nominal edge vector must give HRR3 and HRR5 of at least 66 dB at every corner, and the
+       period-2 and period-4 parts of the per-stage delays stay under 0.15 ps.
+     - Project rows edge_hrr3, edge_hrr5, edge_period2 and edge_period4 of ``edges`` at every corner,
+       on the extracted core once drawn.
+   * - R9
+     - At the agreement seeds a deck with lo_core alone gives lo_core other mismatch draws than the
+       whole receiver, and seed-specific path gains were left out.
+     - blocks a binding row
+     - The model takes a seed's edges and path gains from decks with the top cell's instance order,
+       shown at seed 1 by edges within 0.05 ps of the channel run's.
+     - Not built yet: the agreement command and the model stand in ``signoff/pending``.
+   * - R10
+     - A constant-gm reference has a zero-current state, and no row showed that it leaves it.
+     - blocks the start-up requirement
+     - A start-up device in the reference; ``powerup`` prints the LNTA supply current at the end of
+       the ramp against its operating point.
+     - A project row of ``powerup`` at 10 % at every corner.
+   * - R11
+     - The RING count cannot see two adjacent tokens or seven tokens.
+     - degrades the design
+     - An overlap monitor in lo_core on phases 0 and 1, taken from the tap inverters, divided like
+       RING and brought out as OVERLAP.
+     - ``bench/overlap.sp`` (a ring started with an adjacent pair) and ``startup`` (OVERLAP quiet
+       after a normal start); the ctrl_bench cases are not built yet.
+   * - R12
+     - With every corner, seed, the model, the faults and the flow, CI needs about 260 CPU-minutes,
+       which two cores cannot finish in 120 minutes.
+     - blocks CI
+     - At most 200 CPU-minutes and no run over 25 minutes, by a robust operating point first and
+       then solver, tolerances and stimulus; the READY case a make target.
+     - ``.ci/run``, which prints its wall and CPU minutes.

@@ -13,6 +13,7 @@ WANTED_BIN = 1
 HARMONIC_BINS = {3: 3, 5: 5}
 FLOOR_BINS = (7, 9, 11, 13, 15)
 RING_BINS = (2, 4, 6, 8)
+SKIRT_BINS = tuple(index for index in range(2, 16) if index not in HARMONIC_BINS.values())
 OUTPUTS = {"i": ("v(ioutp)", "v(ioutn)"), "q": ("v(qoutp)", "v(qoutn)")}
 
 
@@ -38,20 +39,25 @@ class Stimulus:
 
 
 def measure_channel(time, output, stimulus):
-    """Gain, HRR3, HRR5, blocker loss and numerical floor of one differential output.
+    """Gain, HRR3, HRR5, blocker loss, numerical floor and window B's skirt of one differential output.
 
-    Tones are referred to the available voltage of their source. HRRn is the wanted-band gain over
-    the n-th harmonic gain in the same baseband bin, so the baseband response cancels. A harmonic
-    residual at or under the floor gives the floor's figure as a bound.
+    Tones are referred to the available voltage of their source. HRRn is the wanted-band gain at bin n
+    of window B over the n-th harmonic gain at bin n of window A, so the baseband response cancels.
+    The floor is read in window A's unused odd bins alone, because window B carries whatever is still
+    settling after its stimulus changed. A harmonic residual at or under the floor gives a bound, the
+    wanted gain at that harmonic's own bin over the floor.
     """
-    bins_b = window_bins(time, output, stimulus.t_b, stimulus.window, (WANTED_BIN, *HARMONIC_BINS.values(), *FLOOR_BINS))
+    bins_b = window_bins(time, output, stimulus.t_b, stimulus.window, (WANTED_BIN, *HARMONIC_BINS.values(), *SKIRT_BINS))
     bins_a = window_bins(time, output, stimulus.t_a, stimulus.window, (*HARMONIC_BINS.values(), *FLOOR_BINS, *RING_BINS))
     gain = abs(bins_b[WANTED_BIN]) / stimulus.a_want
-    floor = max(abs(bins[index]) for bins in (bins_a, bins_b) for index in FLOOR_BINS)
     reference = gain * stimulus.a_harm
-    floor_dbc = db(floor / reference)
-    ring_spur_dbc = db(max(abs(bins_a[index]) for index in RING_BINS) / reference)
-    result = {"gain_db": db(gain), "floor_dbc": floor_dbc, "ring_spur_dbc": ring_spur_dbc}
+    floor = max(abs(bins_a[index]) for index in FLOOR_BINS)
+    result = {
+        "gain_db": db(gain),
+        "floor_dbc": db(floor / reference),
+        "ring_spur_dbc": db(max(abs(bins_a[index]) for index in RING_BINS) / reference),
+        "skirt_b_dbc": db(max(abs(bins_b[index]) for index in SKIRT_BINS) / reference),
+    }
     if np.isfinite(stimulus.t_c):
         bin_c = window_bins(time, output, stimulus.t_c, stimulus.window, (WANTED_BIN,))[WANTED_BIN]
         result["blocker_loss_db"] = db(bins_b[WANTED_BIN] / bin_c)
@@ -59,7 +65,7 @@ def measure_channel(time, output, stimulus):
         wanted = abs(bins_b[index]) / stimulus.a_want
         residual = abs(bins_a[index])
         bound = residual <= floor
-        result[f"hrr{order}_db"] = -floor_dbc if bound else db(wanted * stimulus.a_harm / residual)
+        result[f"hrr{order}_db"] = db(wanted * stimulus.a_harm / max(residual, floor))
         result[f"hrr{order}_bound"] = int(bound)
     if not all(np.isfinite(value) for value in result.values()):
         raise ValueError(f"a figure is not finite: {result}")
@@ -103,7 +109,7 @@ def main(argv=None):
 
     keys = list(figures["i"])
     if arguments.bench == "agreement":
-        keys = [key for key in keys if key.startswith(("hrr", "floor", "ring"))]
+        keys = [key for key in keys if key.startswith(("hrr", "floor", "ring", "skirt"))]
     for key in keys:
         for name in OUTPUTS:
             print(f"{key} = {figures[name][key]:.4f}")

@@ -30,16 +30,22 @@ def gate(time, start, stop, settle=True):
     return inside * rise + after * (1 - np.exp(-(stop - start) / TAU)) * np.exp(-np.clip(time - stop, 0, None) / TAU)
 
 
-def synthetic(gain_db=30.0, hrr3_db=60.0, hrr5_db=70.0, blocker_loss_db=0.5, floor=0.0, seed=3, settle=True):
+def synthetic(gain_db=30.0, hrr3_db=60.0, hrr5_db=70.0, blocker_loss_db=0.5, floor=0.0, seed=3, settle=True,
+              rolloff_db=(0.0, 0.0)):
+    """Window A carries the harmonics, B the wanted tones at bins 1, 3 and 5, C the wanted tone alone.
+
+    rolloff_db lowers bins 3 and 5 below bin 1 in both windows alike, as the baseband poles do.
+    """
     time = np.arange(0, STOP, 1e-12)
     gain = 10 ** (gain_db / 20)
+    gain3, gain5 = (gain * 10 ** (-value / 20) for value in rolloff_db)
     window_a = gate(time, 0, T_B - GAP, settle)
     window_b = gate(time, T_B - GAP, T_C - GAP, settle)
     window_c = gate(time, T_C - GAP, 1.0, settle)
-    harmonic_a = window_a * (tone(time, 3, gain * STIMULUS.a_harm / 10 ** (hrr3_db / 20), 0.3)
-                             + tone(time, 5, gain * STIMULUS.a_harm / 10 ** (hrr5_db / 20), 1.1))
-    wanted_b = window_b * (tone(time, 1, gain * STIMULUS.a_want) + tone(time, 3, gain * STIMULUS.a_want, 2.0)
-                           + tone(time, 5, gain * STIMULUS.a_want, 0.7))
+    harmonic_a = window_a * (tone(time, 3, gain3 * STIMULUS.a_harm / 10 ** (hrr3_db / 20), 0.3)
+                             + tone(time, 5, gain5 * STIMULUS.a_harm / 10 ** (hrr5_db / 20), 1.1))
+    wanted_b = window_b * (tone(time, 1, gain * STIMULUS.a_want) + tone(time, 3, gain3 * STIMULUS.a_want, 2.0)
+                           + tone(time, 5, gain5 * STIMULUS.a_want, 0.7))
     loss = 10 ** (-blocker_loss_db / 20)
     wanted_c = window_c * tone(time, 1, gain * STIMULUS.a_want * loss)
     output = harmonic_a + wanted_b + wanted_c
@@ -87,11 +93,13 @@ def test_leak_with_planned_gap_is_small():
     assert measure_channel(time, output, STIMULUS)["gain_db"] == pytest.approx(30.0, abs=0.05)
 
 
-def test_leak_without_gap_is_seen():
-    """Reading B at once after the stimulus changes takes in the decaying A and shows in the floor."""
+def test_leak_without_gap_is_seen_in_the_skirt():
+    """Reading B at once after the stimulus changes takes in the decaying A, which shows in B's skirt."""
     time, output = synthetic()
     early = Stimulus(FLO, T_A, T_B - GAP, T_C, STIMULUS.a_want, STIMULUS.a_harm)
-    assert measure_channel(time, output, early)["floor_dbc"] > -60
+    figures = measure_channel(time, output, early)
+    assert figures["skirt_b_dbc"] > -60
+    assert figures["floor_dbc"] < -100
 
 
 def test_floor_and_bound():
@@ -104,18 +112,58 @@ def test_floor_and_bound():
     assert figures["hrr3_bound"] == 0
 
 
-@pytest.mark.parametrize("louder", ["a", "b"])
-def test_floor_takes_the_worse_window(louder):
+@pytest.mark.parametrize("louder", [7, 15])
+def test_floor_takes_the_louder_bin(louder):
     time, output = synthetic(settle=False)
-    level = 1e-5
-    start = T_A if louder == "a" else T_B
-    output = output + level * ((time >= start) & (time < start + WINDOW)) * tone(time, 9, 1.0)
-    quiet = 1e-6
-    other = T_B if louder == "a" else T_A
-    output = output + quiet * ((time >= other) & (time < other + WINDOW)) * tone(time, 11, 1.0)
+    quiet = 15 if louder == 7 else 7
+    inside = (time >= T_A) & (time < T_A + WINDOW)
+    output = output + inside * (1e-5 * tone(time, louder, 1.0) + 1e-6 * tone(time, quiet, 1.0))
     figures = measure_channel(time, output, STIMULUS)
-    expected = 20 * np.log10(level / (10 ** 1.5 * STIMULUS.a_harm))
+    expected = 20 * np.log10(1e-5 / (10 ** 1.5 * STIMULUS.a_harm))
     assert figures["floor_dbc"] == pytest.approx(expected, abs=0.1)
+
+
+def test_window_b_level_is_skirt_not_floor():
+    time, output = synthetic(settle=False)
+    inside = (time >= T_B) & (time < T_B + WINDOW)
+    output = output + 1e-5 * inside * tone(time, 9, 1.0)
+    figures = measure_channel(time, output, STIMULUS)
+    expected = 20 * np.log10(1e-5 / (10 ** 1.5 * STIMULUS.a_harm))
+    assert figures["skirt_b_dbc"] == pytest.approx(expected, abs=0.1)
+    assert figures["floor_dbc"] < -100
+
+
+@pytest.mark.parametrize("rolloff_db", [(6.8, 12.9), (12.9, 6.8)])
+def test_unequal_wanted_gains_cancel_in_hrr(rolloff_db):
+    time, output = synthetic(rolloff_db=rolloff_db, settle=False)
+    figures = measure_channel(time, output, STIMULUS)
+    assert figures["gain_db"] == pytest.approx(30.0, abs=0.02)
+    assert figures["hrr3_db"] == pytest.approx(60.0, abs=0.1)
+    assert figures["hrr5_db"] == pytest.approx(70.0, abs=0.1)
+
+
+@pytest.mark.parametrize("rolloff_db", [(6.8, 12.9), (12.9, 6.8)])
+def test_bound_refers_to_the_harmonic_bin(rolloff_db):
+    """A residual under the floor gives the wanted gain at bin n over the floor, not bin 1's."""
+    reference = 10 ** 1.5 * STIMULUS.a_harm
+    time, output = synthetic(hrr3_db=100.0, hrr5_db=100.0, rolloff_db=rolloff_db,
+                             floor=reference * 10 ** (-80 / 20), settle=False)
+    figures = measure_channel(time, output, STIMULUS)
+    assert figures["floor_dbc"] == pytest.approx(-80.0, abs=0.5)
+    assert figures["hrr3_bound"] == 1 and figures["hrr5_bound"] == 1
+    assert figures["hrr3_db"] == pytest.approx(80.0 - rolloff_db[0], abs=0.5)
+    assert figures["hrr5_db"] == pytest.approx(80.0 - rolloff_db[1], abs=0.5)
+
+
+def test_slow_drift_in_window_b_moves_neither_floor_nor_hrr():
+    time, output = synthetic(settle=False)
+    clean = measure_channel(time, output, STIMULUS)
+    start = T_B - GAP
+    drift = 2e-4 * (time >= start) * np.exp(-np.clip(time - start, 0, None) / 100e-9)
+    figures = measure_channel(time, output + drift, STIMULUS)
+    assert figures["skirt_b_dbc"] > clean["skirt_b_dbc"] + 20
+    for key in ("floor_dbc", "hrr3_db", "hrr5_db"):
+        assert figures[key] == pytest.approx(clean[key], abs=0.05)
 
 
 def write_run(folder, time, output, log_lines):

@@ -35,10 +35,30 @@ Each entry is a failure met while designing a block or a bench, its cause and th
 - **LO0 early by 6 to 8 ps at tt.** Stage 0 stored the token inverted, and its master node was still moving at the capture edge. Every stage now stores the same polarity, and the worst LO edge error at tt is 0.015 ps.
 - **Two tokens after release.** SET was released close to the capture edge. Faster TSPC retimer flip-flops and SET and SETB driven side by side fixed it.
 - **No preset state at DC.** The TSPC output node floated, so SET was low in the operating point. An asynchronous force device on QN sets it.
+- **LO edge spread of 1.49 ps rms.** The sixteen edges at the switch threshold deviated 1.49 ps rms over 20 seeds at tt (1.42 ps predicted from per-device sensitivities and the kit's mismatch coefficients). The largest terms were the length mismatch of the flip-flop output pMOS (43 % of the variance), the LO inverter pMOS (20 %) and the slave pMOS (19 %): at 0.13 µm the pMOS threshold moves about 4.6 mV per nm of length, and the kit's 2 nm length mismatch does not shrink with area.
+- **Edge attempt 1, the whole per-phase path 1.5 to 2 times wider.** The length terms stayed, because every node's slew ratio stayed the same. The kept sizes (wider slave pass devices, master inverter and flip-flop output inverter, a 24/64 µm LO inverter) reach 1.24 ps at tt (1.13 ps predicted) and 1.11 ps at ss_cold (1.32 ps predicted), over 20 seeds each.
+- **Edge attempt 2, 0.16 µm pMOS on the edge path.** Predicted 0.82 ps at tt, but the larger gates made the clock chain drop pulses at ss_cold, so the path went back to 0.13 µm. A clock bus with more drive margin at ss_cold must come first.
+- **Edge attempt 3, 0.2 µm pMOS, and a three-inverter LO driver.** The 0.2 µm gates slowed node c and the master until the token was lost at tt. A third inverter added about 0.5 ps of its own pMOS terms (1.25 ps). Neither was kept. The 0.5 ps edge budget stays open.
+- **Overlap divider moved once after release.** The first overlap divider was forced to Q high like the RING divider, and stages whose clock rested high flipped when the preset was released. Its stages are now cleared to Q low by SETB and carry a weak keeper.
+- **Clock drift read as edge error.** The clock receiver's coupling capacitors still drift by about 0.08 ps a slot at ss_cold when the edges are measured, which showed as a ramp across the eight phases. The edge bench measures two LO periods and removes a steady drift.
+- **Forced adjacent pair lost at the slow corners.** The overlap bench starts the ring from two adjacent tokens with no preset, and at ss_hot and ss_cold the pair collapses to one token in the first nanosecond, while the clock chain is still starting. The case holds at tt and ff_cold.
+- **Start-up lost on the extracted core at the slow corners.** With 83 fF of drawn wire, SETB still rose after stage 1's master had opened, and the stage's preset pull-up held the master node at 0.65 V against the incoming token. Stronger SET and SETB buffers did not help, because the retimer output itself is late at ss_hot.
 - **Open: retimer too slow at ss_hot.** Clock-to-Q plus setup is 202.5 ps against 144 ps. Start-up passes at every corner and release phase.
+
+## lo_core layout
+
+- **LVS refused the estimated wire loads.** The cparasitic loads in the lo_core schematic are ideal elements with nothing drawn. They left the schematic once the core was drawn and extracted.
+- **Clock nets of 30 µm.** nMOS and pMOS of one subcircuit were first placed about 30 µm apart, which gave long clock-bus nets and heavy coupling on CKP and CKN. Rows aligned per subcircuit instance brought CKP and CKN from 15 to 4 fF.
+- **Harmful LO load pattern.** The first order of the LO tracks in the switch array gave 3.1 fF in the period-2 pattern of the eight LO loads. Opposite phases at mirrored heights bring it to 0.37 fF.
+- **Core 360 µm wide.** The resized stages did not fit one row. Each flip-flop row now sits over its mirrored LO-inverter row, which brought the area from 0.040 to 0.0255 mm².
+- **DRC on wells, implants and vias.** Taps 0.2 µm from the NWell edge (NW.e), pSD gaps under 0.31 µm between pMOS slots (pSD.b), 0.2 µm between abutting tracks (M3.b) and via arrays past wire ends (M4.c1, V3.c1, M5.c1). Taps now sit 0.3 µm in, pSD covers a whole slot, tracks keep 0.15 µm margins and wire ends reach past their vias.
 
 ## Whole receiver
 
 - **Channel run far over its CPU budget.** The first whole transient took 16 s per simulated ns. ngspice cuts trtol to 1 wherever an XSPICE device is present, and here those are only the control logic's bridges, so `set xtrtol=7` restores the analog default. rx_ctrl releases PRESET on the second CLKREF edge instead of the third, which shortens every whole-receiver run by 37 ns.
 - **No operating point for the whole receiver.** With the second-cut lo_core, gmin and source stepping fail and ngspice falls back to a transient operating point, after which the first time step can fail. A 1 TΩ shunt on every node, more Newton iterations, and an unknown PRESET that reads high (the reset state) let tt, ss_hot and ff_cold run. Open: ss_cold and mismatch samples 2 and 3 still fail (sample 3 gives NaN at every node).
+- **Floor read in window B.** At ss_hot window B's bins 2 to 15 held a smooth skirt from −70.7 dBc down to −86 dBc on Q, a slow drift still settling after B's stimulus started, and the floor rule took it as numerical floor while window A's odd bins sat at −95 to −121 dBc. The floor is now read in window A's unused odd bins alone, and window B's unused bins are printed apart as skirt_b_dbc. A channel run of the landed receiver at ss_hot with the LNTA's bias nodes saved traced the drift to the LNTA: when window A's 3fLO and 5fLO tones stop, the CG drain and the inverter output move 1 to 2.4 mV and settle through their 50 kΩ bias networks with time constants of 90 to 200 ns, which reaches the outputs at 66 µV (−70.7 dBc). That is 60 dB under window B's wanted tones at bins 3 and 5, so the networks keep their low-noise values.
+- **Bounds referred to bin 1.** A residual under the floor was reported as the floor's level against bin 1's wanted gain, although bins 3 and 5 sit 6.8 and 12.9 dB lower after the baseband poles, so HRR5 at tt read "≥ 93.4 dB" where the residual gave 88.3 dB. A bound now uses the wanted gain at the harmonic's own bin. The synthetic tests had given bins 1, 3 and 5 equal gain and could not see it, so cases with unequal gains in both orders were added.
+- **Retimer sweep missed the slow corners' sampling point.** The sweep took its reference clock edge at 0.9 ns, before the AC-coupled clock chain had started at ss_hot and ss_cold (one early edge at 0.33 ns, then a clean clock only from 1.3 ns), so every release across a whole clock period landed on the same later edge. The reference edge is now taken after 1.5 ns, and the sampling point is found by bisection over one clock period at each corner before the 2 ps steps cross it.
+- **Vectors lost between runs.** Every `tran` in a control section opens a new plot, and the vectors of the last one are no longer found. State carried across runs (sweeps, bisection) is kept in `set` variables.
 - **Stimulus values not printed.** `.meas ... param='flo'` fails in ngspice, so the stimulus values are handed to the measurement code through `.csparam` and printed from the control section.
