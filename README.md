@@ -2,7 +2,7 @@
 
 moulin-rx is a zero-IF I/Q receive channel for industrial sensor radios in IHP SG13G2. It tunes from 0.30 to 0.45 GHz and rejects the third and fifth LO harmonics by two-stage polyphase harmonic rejection, untrimmed. Seven equal LNTA units grouped 2:3:2 feed eight-phase nMOS current-mode switches, four TIAs turn the eight switch outputs into four differential phases, and a 7:5:7 rppd combiner weights them 5:7:5 into I and Q. The two ratios build 41:29 for the sampled cosine, so their gain errors multiply.
 
-The IP is built from sg13_lv MOS, rppd and cap_cmim on one 1.2 V supply. The LO is made on chip by a one-hot ring of eight dynamic flip-flops clocked by an 8·fLO master clock. A small SystemVerilog controller (rx_ctrl) presets the ring from reset and on every EN rise.
+The IP is built from sg13_lv MOS, rppd and cap_cmim on one 1.2 V supply. The LO is made on chip by a one-hot ring of eight dynamic flip-flops clocked by an 8·fLO master clock. A small SystemVerilog controller (rx_ctrl) presets the ring from reset and on every EN rise. The LNTA's currents come from a constant-gm reference on rppd, so the conversion gain follows a resistor ratio over the corners.
 
 ```
         +----------- lnta -----------+      +-------------- lo_core ---------------+
@@ -10,8 +10,8 @@ RFIN -->| A: 2 units  CG + inverter  |==A==>| 48 nMOS switches, 2:3:2           
         | B: 3 units                 |==B==>|  A: slot s -> IN(s-1)                 |
  Ls,Q=10| C: 2 units                 |==C==>|  B: slot s -> IN(s), C: -> IN(s+1)    |
 (board) +----------------------------+      |  inverted outputs four slots on       |
-CLKP/N --> clock receiver -> CLK/CLKB -> ring of 8 dynamic TG flip-flops -> 8 LO inverters
-PRESET --> TSPC retimer -> synchronous preset in every stage         RING = LO0 / 16 -->
+CLKP/N --> clock_rx -> bus drivers -> CLK/CLKB -> ring of 8 dynamic TG flip-flops -> 8 LO inverters
+PRESET --> TSPC retimer -> synchronous preset in every stage   RING = LO0 / 16, OVERLAP -->
                                             +--------------------------------------+
 IN(k), IN(k+4) --> tia k (k = 0..3, R_F || C_F, 20 MHz) --> T0..T3
 T0..T3 --> combiner: I = 7 T0 + 5 T1 - 5 T3, Q = 7 T2 + 5 T1 + 5 T3 --> IOUTP/N, QOUTP/N
@@ -31,30 +31,46 @@ CLKREF, RSTN, EN, RING --> rx_ctrl --> PRESET, READY
 | READY | out | high once the ring has been preset and released |
 | VDD, VSS | supply | 1.2 V ± 5 % |
 
-The master clock must run whenever EN is high, because a stopped clock loses the ring's dynamic state.
+The master clock must run whenever EN is high, because a stopped clock loses the ring's dynamic state. lo_core also returns OVERLAP, LO0 and LO1 both high for more than a quarter slot, divided by 16 like RING. It is an internal net of the top level until rx_ctrl reads it.
 
 ## Results
 
-All figures below are from transistor-level schematics with estimated wire loads (no block is drawn yet), made by one whole `.ci/run` of this tree (`signoff run signoff/moulin_rx.toml` and `signoff run signoff/lo_core.toml`). A figure written as ≥ is a bound: the harmonic residual lay under the numerical floor of its run, so the floor's level is given. The channel bench could not be simulated at ss_cold, because ngspice finds no operating point for the whole receiver there.
+The figures below come from one whole `.ci/run` of this tree on a clean clone (`signoff run signoff/moulin_rx.toml` and `signoff run signoff/lo_core.toml`, seed 1 and mismatch samples 1 to 3). The whole-receiver benches simulate the block schematics, lo_core's without wire loads, because the extracted lo_core does not start at ss_hot and ss_cold (see lo_core below). A figure written as ≥ is a bound: the harmonic residual lay under the numerical floor of window A, and the bound is the wanted gain at the harmonic's own bin over that floor.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| conversion gain, I and Q (dB) | 28 to 34 | 29.56 | **27.09** | not simulated | 32.15 |
-| HRR3 without mismatch, I / Q (dB) | ≥ 55 | 77.7 / ≥ 78.6 | 80.0 / ≥ 78.9 | not simulated | 74.9 / ≥ 79.7 |
-| HRR5 without mismatch, I / Q (dB) | ≥ 55 | ≥ 93.4 / ≥ 78.6 | ≥ 89.9 / ≥ 78.9 | not simulated | ≥ 91.6 / ≥ 79.7 |
-| wanted-tone loss under a −25 dBm blocker at fLO + 81.36 MHz (dB) | ≤ 1 | 0.010 | 0.024 | not simulated | −0.005 |
-| numerical floor of windows A and B (dBc) | ≤ −75 | −78.6 | −78.9 | not simulated | −79.7 |
-| supply power, clock circuits included (mW) | ≤ 48 at tt | 24.98 | | | |
-| gain at 300 / 450 MHz LO (dB) | 28 to 34 at tt | 30.45 / 29.44 | | | |
+| conversion gain, I and Q (dB) | 28 to 34 | 31.38 | 30.20 | 30.77 | 32.49 |
+| HRR3 without mismatch, I / Q (dB) | ≥ 55 | 73.9 / 79.2 | 70.7 / ≥ 83.4 | 71.2 / 72.8 | 76.1 / 82.2 |
+| HRR5 without mismatch, I / Q (dB) | ≥ 55 | 78.6 / 74.7 | 79.7 / ≥ 77.3 | 70.1 / ≥ 78.4 | 79.9 / ≥ 79.8 |
+| wanted-tone loss under a −25 dBm blocker at fLO + 81.36 MHz (dB) | ≤ 1 | 0.002 | 0.003 | 0.020 | −0.004 |
+| numerical floor, window A's odd bins 7 to 15, I / Q (dBc) | ≤ −75 | −93.8 / −104.1 | −95.5 / −90.2 | −93.6 / −93.2 | −93.1 / −92.5 |
+| window B's unused bins, I / Q (dBc, printed only) | | −88.8 / −70.7 | −83.6 / −71.1 | −75.1 / −63.1 | −83.4 / −71.6 |
+| supply power, clock circuits included (mW) | ≤ 48 at tt | 26.75 | | | |
+| gain at 300 / 450 MHz LO (dB) | 28 to 34 at tt | 32.26 / 31.27 | | | |
 | TIA phase margin, differential / common mode (°) | ≥ 45 | 65.3 / 79.4 | 66.4 / 76.8 | 63.6 / 81.1 | 63.6 / 80.5 |
 | summing amplifier phase margin, differential / common mode (°) | ≥ 45 | 71.5 / 79.5 | 71.3 / 74.3 | 72.4 / 81.8 | 71.6 / 82.0 |
-| divider start-up, good phases at 4 release phases | 8 | 8 | 8 | 8 | 8 |
-| preset release steps without one token, 20 steps of 2 ps across the retimer's sampling point | 0 at tt | 0 | | | |
+| divider start-up, good phases at 4 release phases (schematic) | 8 | 8 | 8 | 8 | 8 |
 | output common-mode error after power-up (mV) | ≤ 30 | 8.5 | 8.6 | 6.8 | 8.2 |
-| HRR3 / HRR5 at fixed mismatch seeds, worse of I and Q (dB) | ≥ 50 | seed 1: 52.6 / 52.1; seeds 2 and 3 not simulated | | | |
+| LNTA current at the end of the ramp against its operating point (%) | ≤ 10 | 0.03 | 0.05 | 0.21 | 0.01 |
+| releases without one token, retimer search and 2 ps steps | 0 | 0 | **1** | **10** | 0 |
+| HRR3 / HRR5 at mismatch samples 1, 2, 3, worse of I and Q (dB) | ≥ 50 | 64.3 / 69.4, 50.1 / **49.3**, 58.8 / 57.7 | | | |
 | HRR3 and HRR5 in 997 of 1000 seeds, NF (model) | ≥ 50 dB, ≤ 8 dB | model not built | | | |
 
-The ss_hot gain miss comes from the self-biased LNTA inverter, whose gm falls at the slow corner. `signoff/pending` lists every open row with its reason, and every part that is not built yet. The stretch rows (HRR of 60 dB) are met at tt, ss_hot and ff_cold.
+The stretch rows (HRR of 60 dB without mismatch) are met at every corner. Three HRR3 figures lie above the ideal 41:29 staircase's 78.4 dB, all on Q: 79.2 dB at tt, ≥ 83.4 dB at ss_hot and 82.2 dB at ff_cold. The staircase's own third-harmonic residual is 1.2·10⁻⁴ of the fundamental. Untrimmed slot-weight deviations of the same order, from the group B to group A transconductance ratio (1.5001 in `bench/lnta_ac.sp` at every crossed corner) and from the combiner's rppd parasitics, add to it with either sign, and I and Q use different weight sets, so one output can land above 78.4 dB while the other lands below. The LNTA's own roll-off from fLO to 3fLO and 5fLO is under 0.03 dB (`bench/lnta_ac.sp`) and explains none of it.
+
+Mismatch sample 2 misses HRR5 by 0.7 dB. The LO edges still deviate 1.24 ps rms at tt and 1.11 ps at ss_cold over 20 seeds of the schematic (`make edges`), predicted 1.13 and 1.32 ps from per-device sensitivities, against the 0.5 ps that the 997th seed at 50 dB needs. The largest terms are the pMOS length mismatch of the flip-flop output inverter, the LO inverter and the slave pass device, because at 0.13 µm the pMOS threshold moves about 4.6 mV per nm and the kit's 2 nm length mismatch does not shrink with area.
+
+The retimer releases SET and SETB 150 to 300 ps after its clock edge at the slow corners, against a 144 ps half period. On the schematic that shows as the failed releases above. On the extracted lo_core, whose SET and SETB carry 56 and 83 fF of drawn wire, the ring does not start at ss_hot and ss_cold at all.
+
+| lo_core, extracted (`signoff/lo_core.toml`) | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| DRC (kit deck), LVS (Magic and netgen), capacitance extraction | clean | pass | | | |
+| start-up, good phases at 4 release phases | 8 | 8 | **0** | **0** | 8 |
+| HRR3 / HRR5 of the nominal edge vector (dB) | ≥ 66 | 67.7 / 67.5 | not measured | not measured | 68.7 / 70.0 |
+| period-2 / period-4 parts of the stage delays (ps) | < 0.15 | 0.005 / 0.106 | not measured | not measured | 0.011 / 0.086 |
+| OVERLAP toggles with two adjacent tokens | ≥ 1 | **0** | **0** | **0** | 1 |
+
+`signoff/pending` lists every open row with its reason and figure, and every part that is not built yet. `doc/crossed_corners.md` gives each block's shortest bench at the crossed corners (`make crossed`), where lo_core does not start at ss_cold_passives.
 
 ## Sign-off
 
@@ -74,48 +90,59 @@ make test         # measurement code tests (pytest)
 | `make typical` | builds rx_ctrl and runs the channel bench at tt (gain, HRR3, HRR5, blocker loss, power) |
 | `make corners` | the channel bench at every corner |
 | `make mismatch HARM=3` | the agreement bench at its fixed mismatch seeds, printing HRR3 (or HRR5) |
+| `make edges` | the LO edge bench over 20 mismatch seeds at tt and ss_cold, the pooled rms, and the sigma predicted from per-device sensitivities |
+| `make layout extract` | draws lo_core (`build/layout/lo_core.gds`), then DRC, LVS and capacitance extraction |
+| `make crossed` | each block's shortest bench at the crossed corners of `bench/crossed.toml` |
+| `make nodeset` | remakes `bench/receiver_nodeset.inc`, the preset-state operating point that every whole-receiver deck starts from, after any block changes |
 | `make test` | pytest of the measurement code |
 | `make signoff` | `signoff run` on each configuration |
-| `make layout extract`, `make budget`, `make datasheet` | not built yet, and fail with a message |
+| `make budget`, `make datasheet` | not built yet, and fail with a message |
 
-Results of `make` targets land in `build/`, and every target that needs them installs the Python packages of `requirements.txt` first. Tools used: ngspice 45 with XSPICE and its Icarus co-simulation (`d_cosim`), Icarus Verilog 13, the IHP SG13G2 PDK under `PDK_ROOT`, and Python 3.11 with numpy, scipy, spicelib, pytest and matplotlib.
+Results of `make` targets land in `build/`, and every target that needs them installs the Python packages of `requirements.txt` first. Tools used: ngspice 45 with XSPICE and its Icarus co-simulation (`d_cosim`), Icarus Verilog 13, KLayout 0.30 with the kit's PCells, the IHP SG13G2 PDK under `PDK_ROOT`, and Python 3.11 with numpy, scipy, spicelib, pytest and matplotlib.
 
 ## Blocks
 
 | file | block | supply current at tt | plan |
 |---|---|---|---|
-| `circuit/lnta.sp` | seven CG and inverter slices, 2:3:2, and the CG gate bias | 2.27 mA (`bench/lnta_ac.sp`, tt) | 4.0 mA |
-| `circuit/lo_core.sp` | clock receiver, TSPC preset retimer, ring of 8 flip-flops, LO inverters, RING divider, 48-switch mixer (112 unit switches) | 6.82 mA (`bench/startup.sp`, tt) | 8.0 mA |
+| `circuit/lnta.sp` | seven CG and inverter slices, 2:3:2, the CG gate replica and the inverter bias from VBL | 2.78 mA (`bench/lnta_ac.sp`, tt) | 4.0 mA |
+| `circuit/clock_rx.sp` | master-clock front end: 100 Ω termination, AC coupling, resistively loaded input pair, two AC-coupled self-biased stages (schematic) | in the lo_core figure | 2.0 mA |
+| `circuit/lo_core.sp` | clock bus drivers, TSPC preset retimer, ring of 8 flip-flops, LO inverters, RING divider, overlap monitor, 48-switch mixer (112 unit switches), drawn | 8.2 mA with clock_rx (`bench/startup.sp`, tt, schematic) | 6 to 12 mA |
 | `circuit/tia.sp`, `circuit/ota.sp` | four TIAs, each an ota with R_F = 2.6 kΩ and C_F = 3.06 pF | 1.80 mA each (`bench/tia_ac.sp`, tt) | 2.0 mA each |
 | `circuit/combiner.sp` | 7:5:7 network of 2 kΩ rppd units into two summing amplifiers | 4.20 mA (`bench/combiner_ac.sp`, tt) | 4.0 mA |
-| `circuit/bias.sp` | IBIAS mirrors (20 µA sinks), VDD/4 and VDD/2 references | 0.14 mA, plus 0.14 mA drawn through its sinks (`bench/bias_op.sp`, tt) | 0.3 mA |
-| `circuit/moulin_rx.sp` | top level, rx_ctrl co-simulation and its PRESET driver | 20.8 mA in all (channel run, tt) | 24.3 mA |
+| `circuit/bias.sp` | IBIAS mirrors (20 µA sinks), constant-gm reference on a 2 kΩ rppd with its start-up, VDD/4 and VDD/2 references | 34.7 µA in each reference branch, 0.14 mA in the dividers (`bench/bias_op.sp`, tt) | 0.3 mA |
+| `circuit/moulin_rx.sp` | top level, rx_ctrl co-simulation, its PRESET driver (RSTN also presets the ring, as the logic's reset does) and the clock park held in reset | | |
+
+lo_core is drawn by `layout/lo_core.py` with the kit's nMOS and pMOS PCells, 211.0 × 120.8 µm (0.0255 mm²). The switch array is two facing rows of 112 units with the phases interleaved 0, 7, 1, 6, 2, 5, 3, 4 and the upper row mirrored, so every phase's centroid sits at the array centre. The eight stages are one cell placed eight times, each flip-flop over its mirrored LO inverter, fed by H-trees for CLK, CLKB and SETB with equal leaves. The eight LO routes are equal: metal4, 0.8 µm wide, 30.66 µm long, 4 + 4 Via3, 7.87 Ω end to end (metal4 at 0.088 Ω/sq and 9 Ω a Via3). The extracted LO loads are 97 to 121 fF, but their period-2 and period-4 patterns, the ones that reach HRR3 and HRR5, are 0.37 and 0.03 fF. `doc/lo_core_layout.png` shows the cell.
+
+![lo_core layout](doc/lo_core_layout.png)
 
 ## Simulation cost
 
-Every deck runs ngspice on one thread with fixed seeds and saves only the nodes that it reads.
+Every deck runs ngspice on one thread with fixed seeds and saves only the nodes that it reads. The whole-receiver decks use reltol 1e-3, trtol 20 and a 20 ps step cap. Over the first 50 ns of the tt channel run, reltol 1e-4 with trtol 7 and a 4 ps cap took 463 CPU-seconds and the new setting 185, and a whole tt channel run with the new setting took 23 CPU-minutes with the window-A floor at −93 and −99 dBc. A larger cap alone gives nothing, because at reltol 1e-4 the truncation error holds the step near 3.4 ps. The same whole run with the old setting had not finished when these figures were taken, so the 0.2 dB comparison of every figure between the two settings is not made.
 
-A whole `.ci/run` (pytest and `signoff run` on both configurations) took 39 minutes on 8 cores (148 CPU-minutes). The times below are each run's wall time in that run, with eight runs sharing the machine.
+The whole `.ci/run` took 47.7 minutes on 8 cores and 325.4 CPU-minutes, with both configurations running side by side, so each run shared the machine about two to one. That is over the 30 minutes and 200 CPU-minutes planned, and a 2-core machine would not finish it within CI's 120 minutes. The times below are each run's wall time in that run.
 
-| bench | runs | minutes each | plan |
-|---|---|---|---|
-| channel (387 ns) | 4 corners | 21 to 38 (tt 29) | 11 |
-| tuning (up to 192 ns) | 2 | 10 to 12 | 6 |
-| agreement (273 ns) | 3 seeds | 18 | 9 |
-| startup (10 ns) | 16 | 0.3 | 0.5 |
-| retime_setup (20 runs of about 3 ns) | 1 | 2.4 | |
-| powerup, tia_loop, sum_loop | 12 | under 0.5 | |
-
-The channel run is two to three times its planned cost. The whole receiver holds about 510 MOS devices, and the transient needs about 300 time steps per nanosecond to follow the 3.47 GHz clock edges.
+| bench | runs | minutes each |
+|---|---|---|
+| channel (387 ns) | 4 corners | up to 41 |
+| tuning (192 ns) | 2 | 21 to 22 |
+| agreement (273 ns) | 3 samples | 24 to 33 |
+| startup, lo_core schematic (10 ns) | 16 | 0.8 to 1.5 |
+| startup, lo_core extracted (10 ns) | 16 | 5.9 to 7.8 |
+| edges, extracted (about 11 ns) | 4 | 11 |
+| overlap, extracted (27 ns) | 4 | 13 to 19 |
+| retime_setup (21 releases of about 4 ns) | 4 | 7.4 to 8.0 |
+| powerup, tia_loop, sum_loop | 12 | under 2 |
 
 ## Files
 
 | folder | contents |
 |---|---|
 | `circuit/` | one subcircuit file a block, and the top level `moulin_rx.sp` with its fixed instance order |
-| `bench/` | ngspice testbenches, the sign-off benches and the block benches |
-| `moulin/` | measurement code: raw-file reader, coherent bins, gain, HRR, edges, skew and duty |
+| `bench/` | ngspice testbenches, the sign-off benches, the block benches, the crossed-corner configuration and the generated nodeset |
+| `layout/` | `lo_core.py`, the KLayout script that draws lo_core |
+| `moulin/` | measurement code: raw-file reader, coherent bins, gain, HRR, edges and their sensitivities, nodeset writer |
 | `rtl/` | rx_ctrl in SystemVerilog |
 | `signoff/` | sign-off configurations, the copied locked limits and the pending list |
 | `tests/` | pytest of the measurement code, with its cases |
-| `doc/` | design review table and design failure notes |
+| `doc/` | design review table, design failure notes, crossed corners and the lo_core layout picture |

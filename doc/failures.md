@@ -9,7 +9,8 @@ Each entry is a failure met while designing a block or a bench, its cause and th
 - **NF of 4.0 dB.** The first inverter was balanced with short channels and a 20 kΩ feedback resistor. The PMOS excess noise and the resistor cost 0.5 dB. An nMOS-heavy inverter with a long-channel PMOS and a 50 kΩ resistor gave 3.5 dB.
 - **Inductor loss moved the RFIN bias.** A series resistor for Q = 10 carries the CG current. The bench places the loss in parallel (Q times the reactance at 433.92 MHz), which is equivalent at that frequency.
 - **Bias sinks drifting ±5 %.** Mirrors of 4 µm length moved that much from 0.3 to 1.1 V on the drain. 20/20 µm devices hold −2.9 % to +4.2 %.
-- **Open: inverter gm moves with corner.** The self-biased inverter's gm spans 1.6 to 4.4 mS per unit from ss_cold to ff_cold, which moves the LNTA gain by −2.0 and +2.3 dB, and the CG drain falls to 0.18 V at ss_cold. A current-defined inverter bias is needed for the corners.
+- **Inverter gm moved with corner.** The self-biased inverter's current swung from 45 to 224 µA a unit from ss_cold to ff_cold (gm 1.6 to 4.4 mS), which moved the gain from 27.09 to 32.15 dB, and the CG drain fell to 0.18 V at ss_cold. Each inverter pMOS is now a copy of a constant-gm reference on a 2 kΩ rppd and each nMOS biases itself at the reference nMOS's current density, which gives 30.1 to 32.5 dB over the corners (tuning bench) and 0.315 V on the CG drain at ss_cold.
+- **Constant-gm reference at rest.** The reference also rests with no current at all. A start-up pulls VBL down until the reference nMOS conducts and is then held off, and the powerup bench kicks the reference after the ramp to show that the ramp's current equals its operating point (within 0.21 % at every corner).
 
 ## OTA, TIA and combiner
 
@@ -43,9 +44,12 @@ Each entry is a failure met while designing a block or a bench, its cause and th
 - **Clock drift read as edge error.** The clock receiver's coupling capacitors still drift by about 0.08 ps a slot at ss_cold when the edges are measured, which showed as a ramp across the eight phases. The edge bench measures two LO periods and removes a steady drift.
 - **Forced adjacent pair lost at the slow corners.** The overlap bench starts the ring from two adjacent tokens with no preset, and at ss_hot and ss_cold the pair collapses to one token in the first nanosecond, while the clock chain is still starting. The case holds at tt and ff_cold.
 - **Start-up lost on the extracted core at the slow corners.** With 83 fF of drawn wire, SETB still rose after stage 1's master had opened, and the stage's preset pull-up held the master node at 0.65 V against the incoming token. Stronger SET and SETB buffers did not help, because the retimer output itself is late at ss_hot.
-- **Open: retimer too slow at ss_hot.** Clock-to-Q plus setup is 202.5 ps against 144 ps. Start-up passes at every corner and release phase.
+- **Open: retimer too slow at the slow corners.** Clock-to-Q plus setup is 202.5 ps against 144 ps at ss_hot. With the resized ring the retimer sweep on the schematic loses the token in 10 of 21 releases at ss_cold (every release earlier than the sampling point) and in the release at the sampling point at ss_hot, and the extracted core does not start at ss_hot and ss_cold. The cause of the schematic failures is not traced yet.
+- **Open: lo_core dead at a crossed corner.** At ss, 1.14 V and −40 °C with rppd and MIM at their low extremes (ss_cold_passives) lo_core's clock chain does not toggle and start-up gives 0 good phases. Not traced yet.
 
 ## lo_core layout
+
+- **Clock-gated preset pair.** A preset pair stacked with a clocked device, so that it acts only while the master is closed, needs to undo a whole token shift and write it through the slave within one 144 ps closed phase. With 2/4 µm and 4/8 µm stacks the slave node peaked at 0.6 to 0.7 V and start-up failed at tt, and with 8/16 µm stacks the sixteen gated pMOS loaded CLKB until it swung only 0 to 0.87 V at ss_hot. The ungated pair was kept, and the release timing at the slow corners stays open.
 
 - **LVS refused the estimated wire loads.** The cparasitic loads in the lo_core schematic are ideal elements with nothing drawn. They left the schematic once the core was drawn and extracted.
 - **Clock nets of 30 µm.** nMOS and pMOS of one subcircuit were first placed about 30 µm apart, which gave long clock-bus nets and heavy coupling on CKP and CKN. Rows aligned per subcircuit instance brought CKP and CKN from 15 to 4 fF.
@@ -56,7 +60,11 @@ Each entry is a failure met while designing a block or a bench, its cause and th
 ## Whole receiver
 
 - **Channel run far over its CPU budget.** The first whole transient took 16 s per simulated ns. ngspice cuts trtol to 1 wherever an XSPICE device is present, and here those are only the control logic's bridges, so `set xtrtol=7` restores the analog default. rx_ctrl releases PRESET on the second CLKREF edge instead of the third, which shortens every whole-receiver run by 37 ns.
-- **No operating point for the whole receiver.** With the second-cut lo_core, gmin and source stepping fail and ngspice falls back to a transient operating point, after which the first time step can fail. A 1 TΩ shunt on every node, more Newton iterations, and an unknown PRESET that reads high (the reset state) let tt, ss_hot and ff_cold run. Open: ss_cold and mismatch samples 2 and 3 still fail (sample 3 gives NaN at every node).
+- **No operating point for the whole receiver.** With the second-cut lo_core, gmin and source stepping fail and ngspice falls back to a transient operating point, after which the first time step can fail. A 1 TΩ shunt on every node, more Newton iterations, and an unknown PRESET that reads high (the reset state) let tt, ss_hot and ff_cold run, but not ss_cold and mismatch samples 2 and 3.
+- **NaN at every node.** From the all-zero guess the 20 µA IBIAS source drives an off diode, the first Newton step goes to megavolts, and the PSP model returns NaN, worst at ss_cold and at sample 3. The decks now start from a preset-state nodeset, generated by `make nodeset` from a solved operating point.
+- **PRESET low at DC.** The co-simulated logic gives 0 at the operating point, so PRESET was low and the retimer's dynamic nodes sat at 0.5 V. RSTN now also asserts PRESET in the top level's preset driver, as the logic's asynchronous reset does, and the benches hold RSTN low from time zero with a 100 ps high pulse so that Icarus still sees a falling edge.
+- **Clock bus half on at DC.** With no clock the bus rested with CLK and CLKB both low at ss_cold, so every transmission gate half conducted. A park holds CKP low and CKN high while RSTN is low. A static 200 kΩ tilt inside clock_rx was tried first and left CLK swinging only 0.47 to 1.18 V at ss_hot, so it was removed.
+- **Gmin and source stepping still failing.** With the three fixes above, the receiver without its TIAs and summing amplifiers converged, but not with them. The preset-state nodeset carries every node, and Newton then converges in under 10 s at every corner and at samples 1 to 3, also with reltol 1e-3 and KLU.
 - **Floor read in window B.** At ss_hot window B's bins 2 to 15 held a smooth skirt from −70.7 dBc down to −86 dBc on Q, a slow drift still settling after B's stimulus started, and the floor rule took it as numerical floor while window A's odd bins sat at −95 to −121 dBc. The floor is now read in window A's unused odd bins alone, and window B's unused bins are printed apart as skirt_b_dbc. A channel run of the landed receiver at ss_hot with the LNTA's bias nodes saved traced the drift to the LNTA: when window A's 3fLO and 5fLO tones stop, the CG drain and the inverter output move 1 to 2.4 mV and settle through their 50 kΩ bias networks with time constants of 90 to 200 ns, which reaches the outputs at 66 µV (−70.7 dBc). That is 60 dB under window B's wanted tones at bins 3 and 5, so the networks keep their low-noise values.
 - **Bounds referred to bin 1.** A residual under the floor was reported as the floor's level against bin 1's wanted gain, although bins 3 and 5 sit 6.8 and 12.9 dB lower after the baseband poles, so HRR5 at tt read "≥ 93.4 dB" where the residual gave 88.3 dB. A bound now uses the wanted gain at the harmonic's own bin. The synthetic tests had given bins 1, 3 and 5 equal gain and could not see it, so cases with unequal gains in both orders were added.
 - **Retimer sweep missed the slow corners' sampling point.** The sweep took its reference clock edge at 0.9 ns, before the AC-coupled clock chain had started at ss_hot and ss_cold (one early edge at 0.33 ns, then a clean clock only from 1.3 ns), so every release across a whole clock period landed on the same later edge. The reference edge is now taken after 1.5 ns, and the sampling point is found by bisection over one clock period at each corner before the 2 ps steps cross it.

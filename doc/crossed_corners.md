@@ -1,0 +1,27 @@
+# Crossed corners
+
+Each block's shortest bench was run once at the crossings that the specification's ranges allow, outside the sign-off, by `make crossed` (configuration `bench/crossed.toml`, schematics, seed 1). The locked corners are unchanged.
+
+| corner | process | supply | temperature | rppd, MIM |
+|---|---|---|---|---|
+| sf_cold | slow n, fast p | 1.14 V | −40 °C | typical |
+| fs_cold | fast n, slow p | 1.14 V | −40 °C | typical |
+| ff_hot_low | ff | 1.14 V | 85 °C | typical |
+| ss_cold_passives | ss | 1.14 V | −40 °C | bcs, bcs (the locked ss_cold has wcs, wcs) |
+| ff_cold_passives | ff | 1.26 V | −40 °C | bcs, wcs (the locked ff_cold has wcs, bcs) |
+
+## Results
+
+| corner | LNTA S11 (dB) | group A gm at fLO (mS) | LNTA current (mA) | TIA PM, dm / cm (°) | summing PM, dm / cm (°) | power-up cm error (mV) | LNTA start-up error (%) | lo_core good phases |
+|---|---|---|---|---|---|---|---|---|
+| sf_cold | −26.4 | 13.57 | 2.24 | 63.6 / 79.7 | 71.1 / 80.3 | 7.8 | 0.04 | 8 |
+| fs_cold | −27.2 | 13.50 | 2.27 | 63.8 / 79.8 | 71.3 / 80.6 | 6.6 | 0.04 | 8 |
+| ff_hot_low | −18.4 | 15.06 | 3.28 | 67.2 / 80.1 | 72.2 / 79.2 | 9.1 | 0.02 | 8 |
+| ss_cold_passives | −31.4 | 13.11 | 2.10 | 62.6 / 76.7 | 68.5 / 77.0 | 6.9 | 0.02 | **0** |
+| ff_cold_passives | −14.3 | 17.70 | 3.38 | 64.3 / 76.7 | 72.1 / 77.7 | 8.2 | 0.01 | 8 |
+
+The phase margins are the smaller and larger of the differential and common-mode loops. The bias block's common-mode references stay within 0.001 mV of VDD/4 and VDD/2 at every crossing.
+
+## Failure
+
+lo_core does not start at ss_cold_passives: its supply current is 3.2 mA against 7.1 to 8.7 mA at the other crossings, so the clock chain does not toggle. The cause is not traced yet. The likely one is clock_rx's resistively loaded input pair, whose gain falls with low-resistance rppd while the slow cold devices need more swing. It is not mended yet and stands in `signoff/pending` (crossed_startup).
