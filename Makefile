@@ -36,7 +36,7 @@ mismatch: rtl python layout
 	@case "$(HARM)" in 3|5) ;; *) echo "HARM must be 3 or 5"; exit 1;; esac
 	$(SIGNOFF) sim $(CONFIG) agreement --corner tt --out build/mismatch | grep -E "hrr$(HARM)_db|sample|SIGNOFF|error" 
 
-edges: python
+edges: python layout
 	$(SIGNOFF) sim signoff/lo_core.toml edges --corner tt --samples 20 $(if $(JOBS),-j $(JOBS)) --out build/edges/tt
 	$(SIGNOFF) sim signoff/lo_core.toml edges --corner ss_cold --samples 20 $(if $(JOBS),-j $(JOBS)) --out build/edges/ss_cold
 	$(SIGNOFF) sim signoff/lo_core.toml sensitivity --corner tt,ss_cold -j 1 --out build/edges/sensitivity
