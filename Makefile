@@ -39,7 +39,7 @@ mismatch: rtl python layout
 edges: python layout
 	$(SIGNOFF) sim signoff/lo_core.toml edges --corner tt --samples 20 $(if $(JOBS),-j $(JOBS)) --out build/edges/tt
 	$(SIGNOFF) sim signoff/lo_core.toml edges --corner ss_cold --samples 20 $(if $(JOBS),-j $(JOBS)) --out build/edges/ss_cold
-	$(SIGNOFF) sim signoff/lo_core.toml sensitivity --corner tt,ss_cold -j 1 --out build/edges/sensitivity
+	$(SIGNOFF) sim bench/sensitivity.toml sensitivity --corner tt,ss_cold -j 1 --out build/edges/sensitivity
 	$(PYTHON) -m moulin.edges pool build/edges/tt build/edges/ss_cold
 	@grep -h "predicted_rms_ps" build/edges/sensitivity/spec/sensitivity/*/command.log
 

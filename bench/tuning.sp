@@ -2,7 +2,8 @@
 .include receiver_rig.inc
 
 .param flo=433.92e6
-.param t_b=85n
+* the window opens about 30 ns after the preset release, once the wanted-tone gain has settled
+.param t_b=70n
 
 * wanted tone alone
 venv_a env_a 0 0

@@ -90,7 +90,7 @@ make test         # measurement code tests (pytest)
 | `make typical` | builds rx_ctrl and runs the channel bench at tt (gain, HRR3, HRR5, blocker loss, power) |
 | `make corners` | the channel bench at every corner |
 | `make mismatch HARM=3` | the agreement bench at its fixed mismatch seeds, printing HRR3 (or HRR5) |
-| `make edges` | the LO edge bench over 20 mismatch seeds at tt and ss_cold, the pooled rms, and the sigma predicted from per-device sensitivities |
+| `make edges` | the LO edge bench over 20 mismatch seeds at tt and ss_cold on the extracted core, the pooled rms, and the sigma predicted from per-device sensitivities on the schematic (`bench/sensitivity.toml`) |
 | `make layout extract` | draws lo_core (`build/layout/lo_core.gds`), then DRC, LVS and capacitance extraction |
 | `make crossed` | each block's shortest bench at the crossed corners of `bench/crossed.toml` |
 | `make nodeset` | remakes `bench/receiver_nodeset.inc`, the preset-state operating point that every whole-receiver deck starts from, after any block changes |
@@ -118,21 +118,23 @@ lo_core is drawn by `layout/lo_core.py` with the kit's nMOS and pMOS PCells, 211
 
 ## Simulation cost
 
-Every deck runs ngspice on one thread with fixed seeds and saves only the nodes that it reads. The whole-receiver decks use reltol 1e-3, trtol 20 and a 20 ps step cap. Over the first 50 ns of the tt channel run, reltol 1e-4 with trtol 7 and a 4 ps cap took 463 CPU-seconds and the new setting 185, and a whole tt channel run with the new setting took 23 CPU-minutes with the window-A floor at −93 and −99 dBc. A larger cap alone gives nothing, because at reltol 1e-4 the truncation error holds the step near 3.4 ps. The same whole run with the old setting had not finished when these figures were taken, so the 0.2 dB comparison of every figure between the two settings is not made.
+Every deck runs ngspice on one thread with fixed seeds and saves only the nodes that it reads. The whole-receiver decks use reltol 1e-3, trtol 20 and a 20 ps step cap. Against reltol 1e-4, trtol 7 and a 4 ps cap, one whole channel run at tt (this receiver, before the tuning window moved) gave the same gain (31.384 against 31.387 dB on I), blocker loss (within 0.002 dB) and power (26.749 against 26.743 mW) in 1020 instead of 2447 CPU-seconds. Its HRR figures came out up to 6.2 dB lower (I HRR3 73.9 against 77.9 dB, Q HRR5 74.7 against ≥ 80.8 dB), and its window-A floor lay at −93.8 against −95.6 dBc. The harmonic residuals sit only 12 to 20 dB above the floor, so the cheaper setting's HRR figures carry a numerical error of a few dB. That is small against the margin of every HRR row without mismatch (55 dB against 70 dB or more), but of the order of the margin of the mismatch samples, which `signoff/pending` says where it matters. Moving the slower setting's cap from 4 to 3.8 ps moved every figure by at most 0.024 dB, so it is the reference. Trapezoidal integration at the cheaper tolerances cost 779 CPU-seconds and disagreed as much.
 
-The whole `.ci/run` took 47.7 minutes on 8 cores and 325.4 CPU-minutes, with both configurations running side by side, so each run shared the machine about two to one. That is over the 30 minutes and 200 CPU-minutes planned, and a 2-core machine would not finish it within CI's 120 minutes. The times below are each run's wall time in that run.
+`.ci/run` gives the lo_core configuration three eighths of the machine's cores and the whole receiver the rest, so no simulation shares a core. CPU minutes a run, measured at tt with the machine not oversubscribed:
 
-| bench | runs | minutes each |
+| bench | runs | CPU minutes each |
 |---|---|---|
-| channel (387 ns) | 4 corners | up to 41 |
-| tuning (192 ns) | 2 | 21 to 22 |
-| agreement (273 ns) | 3 samples | 24 to 33 |
-| startup, lo_core schematic (10 ns) | 16 | 0.8 to 1.5 |
-| startup, lo_core extracted (10 ns) | 16 | 5.9 to 7.8 |
-| edges, extracted (about 11 ns) | 4 | 11 |
-| overlap, extracted (27 ns) | 4 | 13 to 19 |
-| retime_setup (21 releases of about 4 ns) | 4 | 7.4 to 8.0 |
-| powerup, tia_loop, sum_loop | 12 | under 2 |
+| channel (387 ns) | 4 corners | 17.1 |
+| agreement (273 ns) | 3 samples | about 12 (scaled from the channel run) |
+| tuning (177 ns, window from 70 ns) | 2 | 5.7 |
+| retime_setup (21 releases of about 4 ns) | 4 | 3.7 |
+| startup, schematic (10 ns) | 16 | 0.5 |
+| startup, extracted (10 ns) | 16 | 2.0 to 2.5 |
+| edges, extracted (about 11 ns) | 4 | 3.6 |
+| overlap, extracted (27 ns) | 4 | 6.3 |
+| powerup, tia_loop, sum_loop, nodeset | 16 | 1.2 at most |
+
+Over the four corners that is about 220 CPU-minutes, so a 2-core machine would need close to two hours. The whole-receiver benches simulate the lo_core schematic, because the extracted core makes them about six times slower: 12 ns of the tt channel deck took 496 CPU-seconds with an extracted lo_core (a trial version with a larger control band) against 78 with the schematic.
 
 ## Files
 
