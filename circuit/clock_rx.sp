@@ -25,19 +25,19 @@ xcoup2p yp sp cap_cmim w=8u l=8u  $ 0.1 pF, three times the stage input
 xcoup2n yn sn cap_cmim w=8u l=8u  $ same as the other side
 xfb2p sp zp VSS rppd w=0.5u l=25u b=0  $ 12.5 kohm, bias settles within a few ns
 xfb2n sn zn VSS rppd w=0.5u l=25u b=0  $ same as the other side
-xsecpn zp sp VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2  $ fanout of one into the third stage
-xsecpp zp sp VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2  $ twice the nmos, trip near mid-supply
-xsecnn zn sn VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2  $ same as the other side
-xsecnp zn sn VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2  $ same as the other side
+xsecpn zp sp VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2  $ fanout of one into the third stage
+xsecpp zp sp VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2  $ twice the nmos, trip near mid-supply
+xsecnn zn sn VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2  $ same as the other side
+xsecnp zn sn VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2  $ same as the other side
 
 * third stage, ac-coupled and self-biased
 xcoup3p zp tp cap_cmim w=8u l=8u  $ 0.1 pF, three times the stage input
 xcoup3n zn tn cap_cmim w=8u l=8u  $ same as the other side
 xfb3p tp CKP VSS rppd w=0.5u l=25u b=0  $ 12.5 kohm, as in the second stage
 xfb3n tn CKN VSS rppd w=0.5u l=25u b=0  $ same as the other side
-xthipn CKP tp VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2  $ same as the second stage
-xthipp CKP tp VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2  $ same as the second stage
-xthinn CKN tn VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2  $ same as the other side
-xthinp CKN tn VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2  $ same as the other side
+xthipn CKP tp VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2  $ same as the second stage
+xthipp CKP tp VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2  $ same as the second stage
+xthinn CKN tn VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2  $ same as the other side
+xthinp CKN tn VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2  $ same as the other side
 
 .ends clock_rx

@@ -46,7 +46,8 @@ calculation. The last column names the run or test that covers it now, or says t
        stage's data path.
      - ``startup`` (divider_startup, core_startup) at four release phases, and ``retime_setup``
        stepping the retimer's data edge in 2 ps steps (project rows retime_setup and retime_window, at
-       tt). The retimer is still slower than 144 ps at ss_hot and stands in ``signoff/pending``.
+       tt). The retimer is still slower than 144 ps at ss_hot and stands in ``signoff/pending``. A
+       parked clock bus with a restart sync was tried and not kept (``doc/failures.md``).
    * - 5
      - A clock that stops while EN is high, or EN rising before the clock runs, leaves zero or two
        tokens while READY still rises.

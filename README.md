@@ -70,7 +70,7 @@ The retimer releases SET and SETB 150 to 300 ps after its clock edge at the slow
 | period-2 / period-4 parts of the stage delays (ps) | < 0.15 | 0.005 / 0.106 | not measured | not measured | 0.011 / 0.086 |
 | OVERLAP toggles with two adjacent tokens | ≥ 1 | **0** | **0** | **0** | 1 |
 
-`signoff/pending` lists every open row with its reason and figure, and every part that is not built yet. `doc/crossed_corners.md` gives each block's shortest bench at the crossed corners (`make crossed`), where lo_core does not start at ss_cold_passives.
+`signoff/pending` lists every open row with its reason and figure, and every part that is not built yet. `doc/crossed_corners.md` gives each block's shortest bench at the crossed corners (`make crossed`). lo_core starts at every crossing since clock_rx's second and third stages were enlarged.
 
 ## Sign-off
 
@@ -105,7 +105,7 @@ Results of `make` targets land in `build/`, and every target that needs them ins
 | file | block | supply current at tt | plan |
 |---|---|---|---|
 | `circuit/lnta.sp` | seven CG and inverter slices, 2:3:2, the CG gate replica and the inverter bias from VBL | 2.78 mA (`bench/lnta_ac.sp`, tt) | 4.0 mA |
-| `circuit/clock_rx.sp` | master-clock front end: 100 Ω termination, AC coupling, resistively loaded input pair, two AC-coupled self-biased stages (schematic) | in the lo_core figure | 2.0 mA |
+| `circuit/clock_rx.sp` | master-clock front end: 100 Ω termination, AC coupling, resistively loaded input pair, two AC-coupled self-biased stages of 4/8 and 5/10 µm (schematic) | in the lo_core figure | 2.0 mA |
 | `circuit/lo_core.sp` | clock bus drivers, TSPC preset retimer, ring of 8 flip-flops, LO inverters, RING divider, overlap monitor, 48-switch mixer (112 unit switches), drawn | 8.2 mA with clock_rx (`bench/startup.sp`, tt, schematic) | 6 to 12 mA |
 | `circuit/tia.sp`, `circuit/ota.sp` | four TIAs, each an ota with R_F = 2.6 kΩ and C_F = 3.06 pF | 1.80 mA each (`bench/tia_ac.sp`, tt) | 2.0 mA each |
 | `circuit/combiner.sp` | 7:5:7 network of 2 kΩ rppd units into two summing amplifiers | 4.20 mA (`bench/combiner_ac.sp`, tt) | 4.0 mA |
