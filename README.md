@@ -35,40 +35,40 @@ The master clock must run whenever EN is high, because a stopped clock loses the
 
 ## Results
 
-The figures below come from one whole `.ci/run` of this tree on a clean clone (`signoff run signoff/moulin_rx.toml` and `signoff run signoff/lo_core.toml`, seed 1 and mismatch samples 1 to 3). The whole-receiver benches simulate the block schematics, lo_core's without wire loads, because the extracted lo_core does not start at ss_hot and ss_cold (see lo_core below). A figure written as ≥ is a bound: the harmonic residual lay under the numerical floor of window A, and the bound is the wanted gain at the harmonic's own bin over that floor.
+The figures below come from one whole `.ci/run` of commit 2056cbd on a clean clone (`signoff run signoff/moulin_rx.toml` and `signoff run signoff/lo_core.toml`, seed 1 and mismatch samples 1 to 3). The whole-receiver benches simulate the block schematics, lo_core's without wire loads, because the extracted lo_core does not start at ss_hot and ss_cold (see lo_core below). A figure written as ≥ is a bound: the harmonic residual lay under the numerical floor of window A, and the bound is the wanted gain at the harmonic's own bin over that floor.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| conversion gain, I and Q (dB) | 28 to 34 | 31.38 | 30.20 | 30.77 | 32.49 |
-| HRR3 without mismatch, I / Q (dB) | ≥ 55 | 73.9 / 79.2 | 70.7 / ≥ 83.4 | 71.2 / 72.8 | 76.1 / 82.2 |
-| HRR5 without mismatch, I / Q (dB) | ≥ 55 | 78.6 / 74.7 | 79.7 / ≥ 77.3 | 70.1 / ≥ 78.4 | 79.9 / ≥ 79.8 |
-| wanted-tone loss under a −25 dBm blocker at fLO + 81.36 MHz (dB) | ≤ 1 | 0.002 | 0.003 | 0.020 | −0.004 |
-| numerical floor, window A's odd bins 7 to 15, I / Q (dBc) | ≤ −75 | −93.8 / −104.1 | −95.5 / −90.2 | −93.6 / −93.2 | −93.1 / −92.5 |
-| window B's unused bins, I / Q (dBc, printed only) | | −88.8 / −70.7 | −83.6 / −71.1 | −75.1 / −63.1 | −83.4 / −71.6 |
-| supply power, clock circuits included (mW) | ≤ 48 at tt | 26.75 | | | |
-| gain at 300 / 450 MHz LO (dB) | 28 to 34 at tt | 32.26 / 31.27 | | | |
+| conversion gain, I and Q (dB) | 28 to 34 | 31.38 | 30.18 | 30.76 | 32.49 |
+| HRR3 without mismatch, I / Q (dB) | ≥ 55 | 74.4 / 79.7 | 73.4 / ≥ 83.0 | 67.8 / ≥ 81.1 | 76.3 / 82.2 |
+| HRR5 without mismatch, I / Q (dB) | ≥ 55 | ≥ 81.3 / ≥ 82.8 | ≥ 80.3 / 75.3 | 67.6 / ≥ 74.5 | 83.1 / ≥ 80.6 |
+| wanted-tone loss under a −25 dBm blocker at fLO + 81.36 MHz (dB) | ≤ 1 | 0.001 | 0.000 | 0.021 | −0.009 |
+| numerical floor, window A's odd bins 7 to 15, I / Q (dBc) | ≤ −75 | −94.2 / −95.7 | −93.2 / −89.8 | −90.1 / −89.2 | −97.7 / −93.2 |
+| window B's unused bins, I / Q (dBc, printed only) | | −91.2 / −70.8 | −84.4 / −71.0 | −75.4 / −63.1 | −83.2 / −71.9 |
+| supply power, clock circuits included (mW) | ≤ 48 at tt | 26.91 | | | |
+| gain at 300 / 450 MHz LO (dB) | 28 to 34 at tt | 32.26 / 31.28 | | | |
 | TIA phase margin, differential / common mode (°) | ≥ 45 | 65.3 / 79.4 | 66.4 / 76.8 | 63.6 / 81.1 | 63.6 / 80.5 |
 | summing amplifier phase margin, differential / common mode (°) | ≥ 45 | 71.5 / 79.5 | 71.3 / 74.3 | 72.4 / 81.8 | 71.6 / 82.0 |
 | divider start-up, good phases at 4 release phases (schematic) | 8 | 8 | 8 | 8 | 8 |
 | output common-mode error after power-up (mV) | ≤ 30 | 8.5 | 8.6 | 6.8 | 8.2 |
 | LNTA current at the end of the ramp against its operating point (%) | ≤ 10 | 0.03 | 0.05 | 0.21 | 0.01 |
-| releases without one token, retimer search and 2 ps steps | 0 | 0 | **1** | **10** | 0 |
-| HRR3 / HRR5 at mismatch samples 1, 2, 3, worse of I and Q (dB) | ≥ 50 | 64.3 / 69.4, 50.1 / **49.3**, 58.8 / 57.7 | | | |
+| releases without one token, retimer search and 2 ps steps | 0 | 0 | 0 | 0 | 0 |
+| HRR3 / HRR5 at mismatch samples 1, 2, 3, worse of I and Q (dB) | ≥ 50 | 65.6 / 71.8, **49.1** / **48.5**, 57.9 / 57.0 | | | |
 | HRR3 and HRR5 in 997 of 1000 seeds, NF (model) | ≥ 50 dB, ≤ 8 dB | model not built | | | |
 
-The stretch rows (HRR of 60 dB without mismatch) are met at every corner. Three HRR3 figures lie above the ideal 41:29 staircase's 78.4 dB, all on Q: 79.2 dB at tt, ≥ 83.4 dB at ss_hot and 82.2 dB at ff_cold. The staircase's own third-harmonic residual is 1.2·10⁻⁴ of the fundamental. Untrimmed slot-weight deviations of the same order, from the group B to group A transconductance ratio (1.5001 in `bench/lnta_ac.sp` at every crossed corner) and from the combiner's rppd parasitics, add to it with either sign, and I and Q use different weight sets, so one output can land above 78.4 dB while the other lands below. The LNTA's own roll-off from fLO to 3fLO and 5fLO is under 0.03 dB (`bench/lnta_ac.sp`) and explains none of it.
+The stretch rows (HRR of 60 dB without mismatch) are met at every corner. Five figures lie above the ideal 41:29 staircase (78.4 dB for HRR3, 82.9 dB for HRR5) or bound it: Q HRR3 79.7 dB at tt and 82.2 dB at ff_cold, the Q HRR3 bounds at ss_hot and ss_cold, and I HRR5 83.1 dB at ff_cold. The staircase's own harmonic residuals are 1.2·10⁻⁴ and 0.7·10⁻⁴ of the fundamental. Untrimmed slot-weight deviations of the same order, from the group B to group A transconductance ratio (1.5001 in `bench/lnta_ac.sp` at every crossed corner) and from the combiner's rppd parasitics, add to them with either sign, and I and Q use different weight sets, so one output can land above the staircase while the other lands below. The whole-receiver solver setting also moves HRR figures by up to 6 dB (Simulation cost below), so figures this far above the limit say only that the rows hold with margin. The LNTA's own roll-off from fLO to 3fLO and 5fLO is under 0.03 dB (`bench/lnta_ac.sp`) and explains none of it.
 
-Mismatch sample 2 misses HRR5 by 0.7 dB. The LO edges still deviate 1.24 ps rms at tt and 1.11 ps at ss_cold over 20 seeds of the schematic (`make edges`), predicted 1.13 and 1.32 ps from per-device sensitivities, against the 0.5 ps that the 997th seed at 50 dB needs. The largest terms are the pMOS length mismatch of the flip-flop output inverter, the LO inverter and the slave pass device, because at 0.13 µm the pMOS threshold moves about 4.6 mV per nm and the kit's 2 nm length mismatch does not shrink with area.
+Mismatch sample 2 misses HRR3 by 0.9 dB and HRR5 by 1.5 dB. The LO edges still deviate 1.24 ps rms at tt and 1.11 ps at ss_cold over 20 seeds of the schematic (`make edges`), predicted 1.13 and 1.32 ps from per-device sensitivities, against the 0.5 ps that the 997th seed at 50 dB needs. The largest terms are the pMOS length mismatch of the flip-flop output inverter, the LO inverter and the slave pass device, because at 0.13 µm the pMOS threshold moves about 4.6 mV per nm and the kit's 2 nm length mismatch does not shrink with area. With clock_rx's second and third stages enlarged, sample 2 moved from 50.1 to 49.1 dB (HRR3) and from 49.3 to 48.5 dB (HRR5), within the solver setting's uncertainty.
 
-The retimer releases SET and SETB 150 to 300 ps after its clock edge at the slow corners, against a 144 ps half period. On the schematic that shows as the failed releases above. On the extracted lo_core, whose SET and SETB carry 56 and 83 fF of drawn wire, the ring does not start at ss_hot and ss_cold at all.
+The retimer releases SET and SETB 150 to 300 ps after its clock edge at the slow corners on the extracted lo_core, whose SET and SETB carry 56 and 83 fF of drawn wire, against a 144 ps half period, and the drawn ring does not start at ss_hot and ss_cold. On the schematic every release of the sweep leaves one token at every corner since clock_rx's stages were enlarged (sampling points −60, −91, −102 and −46 ps at tt, ss_hot, ss_cold and ff_cold).
 
 | lo_core, extracted (`signoff/lo_core.toml`) | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | DRC (kit deck), LVS (Magic and netgen), capacitance extraction | clean | pass | | | |
 | start-up, good phases at 4 release phases | 8 | 8 | **0** | **0** | 8 |
-| HRR3 / HRR5 of the nominal edge vector (dB) | ≥ 66 | 67.7 / 67.5 | not measured | not measured | 68.7 / 70.0 |
-| period-2 / period-4 parts of the stage delays (ps) | < 0.15 | 0.005 / 0.106 | not measured | not measured | 0.011 / 0.086 |
-| OVERLAP toggles with two adjacent tokens | ≥ 1 | **0** | **0** | **0** | 1 |
+| HRR3 / HRR5 of the nominal edge vector (dB) | ≥ 66 | 67.7 / 67.5 | not measured | not measured | 68.1 / 69.3 |
+| period-2 / period-4 parts of the stage delays (ps) | < 0.15 | 0.006 / 0.105 | not measured | not measured | 0.016 / 0.090 |
+| OVERLAP toggles with two adjacent tokens | ≥ 1 | **0** | **0** | 1 | 1 |
 
 `signoff/pending` lists every open row with its reason and figure, and every part that is not built yet. `doc/crossed_corners.md` gives each block's shortest bench at the crossed corners (`make crossed`). lo_core starts at every crossing since clock_rx's second and third stages were enlarged.
 
@@ -106,7 +106,7 @@ Results of `make` targets land in `build/`, and every target that needs them ins
 |---|---|---|---|
 | `circuit/lnta.sp` | seven CG and inverter slices, 2:3:2, the CG gate replica and the inverter bias from VBL | 2.78 mA (`bench/lnta_ac.sp`, tt) | 4.0 mA |
 | `circuit/clock_rx.sp` | master-clock front end: 100 Ω termination, AC coupling, resistively loaded input pair, two AC-coupled self-biased stages of 4/8 and 5/10 µm (schematic) | in the lo_core figure | 2.0 mA |
-| `circuit/lo_core.sp` | clock bus drivers, TSPC preset retimer, ring of 8 flip-flops, LO inverters, RING divider, overlap monitor, 48-switch mixer (112 unit switches), drawn | 8.2 mA with clock_rx (`bench/startup.sp`, tt, schematic) | 6 to 12 mA |
+| `circuit/lo_core.sp` | clock bus drivers, TSPC preset retimer, ring of 8 flip-flops, LO inverters, RING divider, overlap monitor, 48-switch mixer (112 unit switches), drawn | 7.85 mA with clock_rx (`bench/startup.sp`, tt, schematic) | 6 to 12 mA |
 | `circuit/tia.sp`, `circuit/ota.sp` | four TIAs, each an ota with R_F = 2.6 kΩ and C_F = 3.06 pF | 1.80 mA each (`bench/tia_ac.sp`, tt) | 2.0 mA each |
 | `circuit/combiner.sp` | 7:5:7 network of 2 kΩ rppd units into two summing amplifiers | 4.20 mA (`bench/combiner_ac.sp`, tt) | 4.0 mA |
 | `circuit/bias.sp` | IBIAS mirrors (20 µA sinks), constant-gm reference on a 2 kΩ rppd with its start-up, VDD/4 and VDD/2 references | 34.7 µA in each reference branch, 0.14 mA in the dividers (`bench/bias_op.sp`, tt) | 0.3 mA |
@@ -134,7 +134,7 @@ Every deck runs ngspice on one thread with fixed seeds and saves only the nodes 
 | overlap, extracted (27 ns) | 4 | 6.3 |
 | powerup, tia_loop, sum_loop, nodeset | 16 | 1.2 at most |
 
-Over the four corners that is about 220 CPU-minutes, so a 2-core machine would need close to two hours. The whole-receiver benches simulate the lo_core schematic, because the extracted core makes them about six times slower: 12 ns of the tt channel deck took 496 CPU-seconds with an extracted lo_core (a trial version with a larger control band) against 78 with the schematic.
+The whole `.ci/run` of commit 2056cbd took 30.6 wall minutes and 218.5 CPU minutes on 8 cores, so a 2-core machine would need close to two hours. The whole-receiver benches simulate the lo_core schematic, because the extracted core makes them about six times slower: 12 ns of the tt channel deck took 496 CPU-seconds with an extracted lo_core (a trial version with a larger control band) against 78 with the schematic.
 
 ## Files
 

@@ -44,7 +44,7 @@ Each entry is a failure met while designing a block or a bench, its cause and th
 - **Clock drift read as edge error.** The clock receiver's coupling capacitors still drift by about 0.08 ps a slot at ss_cold when the edges are measured, which showed as a ramp across the eight phases. The edge bench measures two LO periods and removes a steady drift.
 - **Forced adjacent pair lost at the slow corners.** The overlap bench starts the ring from two adjacent tokens with no preset, and at ss_hot and ss_cold the pair collapses to one token in the first nanosecond, while the clock chain is still starting. The case holds at tt and ff_cold.
 - **Start-up lost on the extracted core at the slow corners.** With 83 fF of drawn wire, SETB still rose after stage 1's master had opened, and the stage's preset pull-up held the master node at 0.65 V against the incoming token. Stronger SET and SETB buffers did not help, because the retimer output itself is late at ss_hot.
-- **Open: retimer too slow at the slow corners.** Clock-to-Q plus setup is 202.5 ps against 144 ps at ss_hot. With the resized ring the retimer sweep on the schematic loses the token in 10 of 21 releases at ss_cold (every release earlier than the sampling point) and in the release at the sampling point at ss_hot, and the extracted core does not start at ss_hot and ss_cold. The cause of the schematic failures is not traced yet.
+- **Open: retimer too slow at the slow corners of the drawn core.** Clock-to-Q plus setup is 202.5 ps against 144 ps at ss_hot, and the extracted core does not start at ss_hot and ss_cold. On the schematic the sweep lost the token in 10 of 21 releases at ss_cold and in one at ss_hot, and since clock_rx's second and third stages were enlarged (below) it loses none at any corner (`.ci/run` of commit 2056cbd).
 - **Clock park, tried and not kept.** Parking the bus at clk high while PRESET is asserted lets the preset pairs act and let go with every master closed, and a restart sync then starts the bus in a half period where the parked predriver outputs already rest at their parked levels. With the second and third stages of clock_rx enlarged to 4/8 and 5/10 µm and a sync of one flop and three latches clocked from the fourth stage, the schematic started at every corner and release phase, and the 2 ps sweep lost 3 of 21 releases at ss_cold near the sampling point, against 10 with the retimer (`signoff sim` runs outside CI). Drawn, the sync's nets carried 20 to 40 fF each. Every latch then needed two half periods to switch at ss_hot and the park was let go in steps, so the extracted core still did not start at ss_hot and ss_cold, and the retimer was kept.
 - **Earlier forms of the park.** A NAND and NOR fourth stage lost the clock at ss_hot, where every self-biased stage of clock_rx has a gain near one at 3.47 GHz and ckp swung only 0.18 to 0.94 V. Series devices in the predrivers shortened the low phase of clk from about 140 to 90 ps at ss_hot. Latches clocked from ckp or from a small copy of the fourth stage saw too little swing there. Two inverters in a chain put a quarter period between a latch's two clocks, and separate latches for run and park let them go in different half periods. The park needs a sync drawn as one compact cell with about twice that drive.
 - **lo_core dead at a crossed corner.** At ss, 1.14 V and −40 °C with rppd and MIM at their low extremes (ss_cold_passives) the clock chain did not toggle and start-up gave 0 good phases, because each self-biased stage of clock_rx had a gain near one at 3.47 GHz there. Its second stage went from 3/6 to 4/8 µm and its third from 3/6 to 5/10 µm, and lo_core starts at every crossing.
