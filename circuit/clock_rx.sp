@@ -25,7 +25,7 @@ xcoup2p yp sp cap_cmim w=8u l=8u  $ 0.1 pF, three times the stage input
 xcoup2n yn sn cap_cmim w=8u l=8u  $ same as the other side
 xfb2p sp zp VSS rppd w=0.5u l=25u b=0  $ 12.5 kohm, bias settles within a few ns
 xfb2n sn zn VSS rppd w=0.5u l=25u b=0  $ same as the other side
-xsecpn zp sp VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2  $ fanout of one into the third stage
+xsecpn zp sp VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2  $ gain to spare at 3.47 GHz at ss, cold, low-resistance rppd
 xsecpp zp sp VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2  $ twice the nmos, trip near mid-supply
 xsecnn zn sn VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2  $ same as the other side
 xsecnp zn sn VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2  $ same as the other side
@@ -35,8 +35,8 @@ xcoup3p zp tp cap_cmim w=8u l=8u  $ 0.1 pF, three times the stage input
 xcoup3n zn tn cap_cmim w=8u l=8u  $ same as the other side
 xfb3p tp CKP VSS rppd w=0.5u l=25u b=0  $ 12.5 kohm, as in the second stage
 xfb3n tn CKN VSS rppd w=0.5u l=25u b=0  $ same as the other side
-xthipn CKP tp VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2  $ same as the second stage
-xthipp CKP tp VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2  $ same as the second stage
+xthipn CKP tp VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2  $ fanout of about one into the fourth stage
+xthipp CKP tp VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2  $ twice the nmos
 xthinn CKN tn VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2  $ same as the other side
 xthinp CKN tn VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2  $ same as the other side
 
