@@ -61,8 +61,12 @@ extract: layout
 	$(SIGNOFF) run signoff/lo_core.toml --only drc,lvs,pex
 	$(SIGNOFF) extract signoff/lo_core.toml lo_core
 
-budget datasheet:
+budget:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+
+# from the last sign-off run of both configurations; fails if a result that it needs is missing
+datasheet: python
+	$(PYTHON) -m moulin.datasheet --build build/signoff --out doc
 
 test: python
 	$(PYTHON) -m pytest -q tests

@@ -58,6 +58,8 @@ coverlap overlap 0 20f
 
 .control
 set num_threads=1
+* edge times need the tight tolerances back, whatever the configuration gives
+option reltol=1e-4 trtol=7
 tran 1p $&tstop 0 2p
 write edges.raw v(xcore.clk) v(xcore.lo0) v(xcore.lo1) v(xcore.lo2) v(xcore.lo3) v(xcore.lo4) v(xcore.lo5) v(xcore.lo6) v(xcore.lo7)
 print tclk tstart tstop vsupply

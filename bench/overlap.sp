@@ -14,10 +14,10 @@
 vsupply vdd 0 {vdd}
 
 * master clock, 0.3 to 0.9 V open circuit per side behind 50 ohm, started at its mean
-vclkp clkp_src clkp_mid pulse(0.3 0.9 {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
-vclkp_start clkp_mid 0 pulse(0.3 0 {tclk/2} {tedge} {tedge} 1 2)
-vclkn clkn_src clkn_mid pulse(0.9 0.3 {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
-vclkn_start clkn_mid 0 pulse(-0.3 0 {tclk/2} {tedge} {tedge} 1 2)
+* A smooth trapezoid (42 ps from 10 to 90 %) in place of pulse sources leaves the solver no
+* breakpoints, which cut the time step four times a clock period.
+bclkp clkp_src 0 v = 0.6 + 0.3/tanh(2.5)*tanh(2.5*sin(2*pi*(time-tclk/2-tedge/2)/tclk))*(time > tclk/2+tedge/2)
+bclkn clkn_src 0 v = 0.6 - 0.3/tanh(2.5)*tanh(2.5*sin(2*pi*(time-tclk/2-tedge/2)/tclk))*(time > tclk/2+tedge/2)
 rclkp clkp_src clkp 50
 rclkn clkn_src clkn 50
 
@@ -59,7 +59,7 @@ coverlap overlap 0 20f
 
 .control
 set num_threads=1
-tran 5p $&tstop
+tran 5p $&tstop 0 20p
 
 * count overlap toggles after the clock has settled
 let half = vsupply/2

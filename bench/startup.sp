@@ -14,13 +14,11 @@
 
 vsupply vdd 0 {vdd}
 
-* master clock, 0.3 to 0.9 V open circuit per side behind 50 ohm
-* a step on each side starts the source at its mean, so the coupling capacitors begin
-* near their running charge.
-vclkp clkp_src clkp_mid pulse(0.3 0.9 {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
-vclkp_start clkp_mid 0 pulse(0.3 0 {tclk/2} {tedge} {tedge} 1 2)
-vclkn clkn_src clkn_mid pulse(0.9 0.3 {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
-vclkn_start clkn_mid 0 pulse(-0.3 0 {tclk/2} {tedge} {tedge} 1 2)
+* master clock, 0.3 to 0.9 V open circuit per side behind 50 ohm, started at its mean
+* A smooth trapezoid (42 ps from 10 to 90 %) in place of pulse sources leaves the solver no
+* breakpoints, which cut the time step four times a clock period.
+bclkp clkp_src 0 v = 0.6 + 0.3/tanh(2.5)*tanh(2.5*sin(2*pi*(time-tclk/2-tedge/2)/tclk))*(time > tclk/2+tedge/2)
+bclkn clkn_src 0 v = 0.6 - 0.3/tanh(2.5)*tanh(2.5*sin(2*pi*(time-tclk/2-tedge/2)/tclk))*(time > tclk/2+tedge/2)
 rclkp clkp_src clkp 50
 rclkn clkn_src clkn 50
 
@@ -62,7 +60,8 @@ coverlap overlap 0 20f
 
 .control
 set num_threads=1
-tran 5p $&tstop
+* the step follows the truncation error up to a 20 ps cap, as in the whole receiver
+tran 5p $&tstop 0 20p
 
 * a phase is good with three rises one lo period apart, two high times of one clock
 * period, and a full swing. the tolerance is 2 % of the lo period. the window opens one
