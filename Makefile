@@ -9,7 +9,7 @@ CROSSED := lnta_ac bias_op startup tia_loop sum_loop powerup
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all rtl python typical corners mismatch edges crossed nodeset layout extract budget datasheet test signoff clean
+.PHONY: all rtl ctrl-bench flow ready python typical corners mismatch edges crossed nodeset layout extract budget datasheet test signoff clean
 
 all: rtl python
 
@@ -18,6 +18,17 @@ rtl: build/rtl/rx_ctrl.vvp
 build/rtl/rx_ctrl.vvp: rtl/rx_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# self-checking rx_ctrl testbench, quiet so that its figures are all it prints
+ctrl-bench: build/rtl/rx_ctrl_tb.vvp
+	@vvp -n $<
+
+build/rtl/rx_ctrl_tb.vvp: rtl/rx_ctrl.sv tb/rx_ctrl_tb.sv
+	@mkdir -p build/rtl
+	@iverilog -g2012 -o $@ $^
+
+flow:
+	flow/rx_ctrl.sh
 
 python: build/requirements.stamp
 
@@ -52,6 +63,10 @@ nodeset: rtl python layout
 crossed: rtl python layout
 	@status=0; for bench in $(CROSSED); do \
 		$(SIGNOFF) sim bench/crossed.toml $$bench --out build/crossed/$$bench || status=1; done; exit $$status
+
+# READY of the whole receiver at tt, outside the sign-off (about 40 CPU-minutes)
+ready: rtl python
+	$(SIGNOFF) sim bench/ready.toml ready --corner tt -j 1 --out build/ready
 
 layout:
 	mkdir -p build/layout

@@ -27,8 +27,8 @@ xcomb T0P T0N T1P T1N T2P T2N T3P T3N IOUTP IOUTN QOUTP QOUTN VCM6 IBO4 IBO5 VDD
 .model ctrl_preset dac_bridge out_low=0 out_high={vdd} out_undef={vdd} t_rise=100p t_fall=100p
 .model ctrl_ready dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p
 .model ctrl_logic d_cosim simulation="ivlng" delay=10p sim_args=["$ROOT/build/rtl/rx_ctrl.vvp"]
-actrl_in [CLKREF RSTN EN RING] [clkref_d rstn_d en_d ring_d] ctrl_in
-actrl [clkref_d rstn_d en_d ring_d] [preset_d ready_d] ctrl_logic
+actrl_in [CLKREF RSTN EN RING OVERLAP] [clkref_d rstn_d en_d ring_d overlap_d] ctrl_in
+actrl [clkref_d rstn_d en_d ring_d overlap_d] [preset_d ready_d] ctrl_logic
 actrl_preset [preset_d] [PRESET_L] ctrl_preset
 actrl_ready [ready_d] [READY] ctrl_ready
 
