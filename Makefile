@@ -9,7 +9,7 @@ CROSSED := lnta_ac bias_op startup tia_loop sum_loop powerup
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all rtl ctrl-bench flow ready python typical corners mismatch edges crossed nodeset layout extract budget datasheet test signoff clean
+.PHONY: all rtl ctrl-bench flow ready python typical corners mismatch edges sensitivities edge-weights crossed nodeset layout extract budget datasheet test signoff clean
 
 all: rtl python
 
@@ -76,8 +76,21 @@ extract: layout
 	$(SIGNOFF) run signoff/lo_core.toml --only drc,lvs,pex
 	$(SIGNOFF) extract signoff/lo_core.toml lo_core
 
-budget:
-	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+# the model bench at tt and its error and noise budgets; a missed row still prints the budget
+budget: python layout
+	$(SIGNOFF) extract signoff/lo_core.toml lo_core
+	rm -rf build/budget
+	-$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/budget
+	$(PYTHON) -m moulin.model budget build/budget/spec/model/tt/model.json
+
+# per-device edge sensitivities at every corner, committed as the model's table
+sensitivities: python
+	$(SIGNOFF) sim bench/sensitivity.toml sensitivity --corner tt,ss_hot,ss_cold,ff_cold -j 1 --out build/sensitivities
+	$(PYTHON) -m moulin.model table moulin/edge_sensitivities.csv $(foreach corner,tt ss_hot ss_cold ff_cold,build/sensitivities/spec/sensitivity/$(corner))
+
+# two channel runs at tt with one LO net loaded, against the model, outside the sign-off
+edge-weights: rtl python
+	$(SIGNOFF) sim bench/edge_weights.toml edge_weights --corner tt --out build/edge_weights
 
 # from the last sign-off run of both configurations; fails if a result that it needs is missing
 datasheet: python

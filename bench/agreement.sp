@@ -11,6 +11,10 @@ venv_1 env_1 0 pwl(0 0 {t_a+tw} 0 {t_a+tw+ramp} 1)
 venv_b env_b 0 pwl(0 0 {t_a+tw} 0 {t_a+tw+ramp} 1)
 venv_c env_c 0 0
 
+* lo nodes for the edge check against the model's edge deck
+.save v(xdut.xcore.clk) v(xdut.xcore.lo0) v(xdut.xcore.lo1) v(xdut.xcore.lo2) v(xdut.xcore.lo3)
++ v(xdut.xcore.lo4) v(xdut.xcore.lo5) v(xdut.xcore.lo6) v(xdut.xcore.lo7)
+
 .csparam stim_t_a={t_a}
 .csparam stim_t_b={t_b}
 
@@ -19,5 +23,7 @@ venv_c env_c 0 0
 .control
 run
 write agreement.raw v(ioutp) v(ioutn) v(qoutp) v(qoutn)
+write agreement_lo.raw v(xdut.xcore.clk) v(xdut.xcore.lo0) v(xdut.xcore.lo1) v(xdut.xcore.lo2) v(xdut.xcore.lo3)
++ v(xdut.xcore.lo4) v(xdut.xcore.lo5) v(xdut.xcore.lo6) v(xdut.xcore.lo7)
 print stim_flo stim_a_want stim_a_harm stim_t_a stim_t_b
 .endc

@@ -78,5 +78,16 @@ let i_t3_phase = 180/pi*ph(v(ioutp) - v(ioutn))
 let q_t3_gain = mag(v(qoutp) - v(qoutn))
 let q_t3_phase = 180/pi*ph(v(qoutp) - v(qoutn))
 print i_t3_gain i_t3_phase q_t3_gain q_t3_phase
+alter @vt3p[acmag] = 0
+alter @vt3n[acmag] = 0
+
+* output noise density with the tia outputs as ideal sources
+delete all
+noise v(ioutp,ioutn) vt0p lin 1 13.56meg 13.56meg
+let i_noise_nv = 1e9*onoise_spectrum
+print i_noise_nv
+noise v(qoutp,qoutn) vt2p lin 1 13.56meg 13.56meg
+let q_noise_nv = 1e9*onoise_spectrum
+print q_noise_nv
 .endc
 .end

@@ -4,6 +4,7 @@
 .include ../circuit/lnta.sp
 
 .param fref=433.92e6
+.csparam fref={fref}
 .param rsource=50
 .param lsource=102n
 .param qsource=10
@@ -123,6 +124,25 @@ print gm_a_ms_h5 gm_b_ms_h5 gm_c_ms_h5 gm_a_deg_h5 gm_b_deg_h5 gm_c_deg_h5
 noise v(nsum) vrf lin 1 433.92e6 433.92e6
 let nf_db = 10*log10(inoise_spectrum^2/(4*1.380649e-23*$kelvin*50))
 print nf_db
+
+* group transconductances and noise at the odd harmonics of fref, referred to the source emf
+foreach order 1 3 5 7 9
+  let frequency = $order*fref
+  ac lin 1 $&frequency $&frequency
+  let ga = (i(vmap)-i(vman))/v(emf)
+  let gb = (i(vmbp)-i(vmbn))/v(emf)
+  let gc = (i(vmcp)-i(vmcn))/v(emf)
+  let ga_re_$order = real(ga)
+  let ga_im_$order = imag(ga)
+  let gb_re_$order = real(gb)
+  let gb_im_$order = imag(gb)
+  let gc_re_$order = real(gc)
+  let gc_im_$order = imag(gc)
+  print ga_re_$order ga_im_$order gb_re_$order gb_im_$order gc_re_$order gc_im_$order
+  noise v(nsum) vrf lin 1 $&frequency $&frequency
+  let lnta_noise_$order = inoise_spectrum
+  print lnta_noise_$order
+end
 .endc
 
 .end

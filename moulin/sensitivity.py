@@ -163,6 +163,13 @@ def switch_term(folder, netlist, kit):
         print(f"lo {name} slope at the switch threshold {slope * 1e-9:.1f} mV/ps, a two-unit group shifts {spread / slope * 1e12:.3f} ps")
 
 
+def write_table(rows, path):
+    """One line a device parameter: slopes of its own stage's rise and fall in s per unit, and its sigma."""
+    lines = ["cell,device,parameter,rise_slope,fall_slope,sigma"]
+    lines += [f"{cell},{device},{parameter},{slope[0]:.6e},{slope[1]:.6e},{spread:.6e}" for cell, device, parameter, slope, spread in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def report(rows):
     variance = np.zeros(2)
     shares = {}
@@ -204,7 +211,9 @@ def main(argv=None):
         kit = coefficients()
         parts = simulate(arguments.folder.resolve(), arguments.header, arguments.netlist, runs(devices, arguments.parameters), arguments.jobs, arguments.tran,
                          arguments.clock.resolve())
-        report(predict(parts, kit))
+        rows = predict(parts, kit)
+        report(rows)
+        write_table(rows, arguments.folder / "sensitivity.csv")
         switch_term(parts[0][0], arguments.netlist, kit)
     except (OSError, RawError, RuntimeError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
