@@ -21,8 +21,8 @@ calculation. The last column names the run or test that covers it now, or says t
      - blocks binding rows
      - TIA input and output at 0.30 V (VCM3 = VDD/4), swing ±0.15 V, summing node 0.39 V, combiner
        output 0.60 V (VCM6 = VDD/2), long-channel input pairs.
-     - ``channel`` at every corner (gain, hrr3, hrr5) and ``powerup`` (cm_error_mv). Corners other
-       than tt are not met yet and stand in ``signoff/pending``.
+     - ``channel`` at every corner (gain, hrr3, hrr5) and ``powerup`` (cm_error_mv), met at every
+       corner in the whole CI run (README, Results).
    * - 2
      - The HRR mismatch budget counted random edges alone. With 1 ps systematic error, 65 dB of gain
        terms and the worse of I and Q it falls to about 50 dB.
@@ -30,14 +30,18 @@ calculation. The last column names the run or test that covers it now, or says t
      - Edge sigma at most 0.3 ps and systematic error at most 0.5 ps at every corner, one combined
        99.7 % point over I and Q, devices sized for the absolute 2 nm length mismatch.
      - ``model`` rows (hrr3_mismatch, hrr5_mismatch) and ``agreement`` (hrr3_seeds, hrr5_seeds). The
-       model is not built yet.
+       model gives 47.96 dB (HRR3) at tt with the measured edge spread, so both stand in
+       ``signoff/pending`` with edge_sigma.
    * - 3
      - The model's edge weight A_p is wrong for a current-mode mixer: with a gap between phases the
        charge goes to the next phase, so the falling edge sets the boundary with weight A_p − A_p+1.
      - blocks sign-off
      - The model places each boundary where the switch current commutates, from the LO waveforms at
        the switch thresholds. Two channel runs with one LO edge delayed check it.
-     - Not covered yet: the model and the delayed-edge runs are not built.
+     - ``model`` bounds each slot at the outgoing fall where a gap is left. Two channel runs with
+       LO0 and LO1 loaded by 20 fF (``make edge-weights``, tt, ``doc/edge_weights.md``) disagree
+       with it by up to 8.3 dB on Q, so the edge weights are not confirmed (edge_weights in
+       ``signoff/pending``).
    * - 4
      - Two static flip-flops cannot retime PRESET at 3.47 GHz, so stages release in different cycles
        and the ring keeps two tokens or none.
@@ -54,7 +58,9 @@ calculation. The last column names the run or test that covers it now, or says t
      - degrades the design
      - lo_core returns RING (LO0 / 16), rx_ctrl counts RING edges over 16 CLKREF cycles and presets
        again unless it sees one token. The datasheet states that the clock must run while EN is high.
-     - Not covered yet: RING exists, but the token check and its bench cases are not built.
+     - ``ctrl_bench``: clock stops of 0.4, 3 and 50 CLKREF cycles, a clock that starts after EN, no
+       clock from reset, and no token, two or three tokens injected or held; a whole-receiver READY
+       case at tt (``make ready``).
    * - 6
      - The CPU budget did not close with separate blocker and tuning transients.
      - blocks CI
@@ -74,8 +80,9 @@ calculation. The last column names the run or test that covers it now, or says t
      - The LNTA noise estimate left out the CG load's noise, which is not cancelled.
      - degrades margin
      - CG load noise current at most a quarter of the CG device's, noise budget 5.5 dB.
-     - ``bench/lnta_ac.sp`` prints the LNTA's own noise figure. The nf row needs the model, which is
-       not built yet.
+     - ``model`` (nf_db, with each source's share of the output noise). The model gives 8.31 dB at
+       tt, with the TIAs and the combiner as the largest shares, so the plan's TIA and combiner
+       allowances did not hold and nf stands in ``signoff/pending``.
    * - 9
      - The agreement runs give the model measured edges, so the model's own mismatch step (kit
        coefficients through sensitivities) is never compared with anything. A model that predicts
@@ -83,7 +90,9 @@ calculation. The last column names the run or test that covers it now, or says t
      - blocks binding rows
      - At the three agreement seeds the agreement command will also compare the rms of the 48
        measured random edge errors with the model's predicted sigma, and fail beyond 30 %.
-     - Not built yet: listed in ``signoff/pending`` under the model.
+     - ``agreement`` prints the ratio of the measured edge variance to the predicted one at each
+       seed, and the project row edge_sigma_agreement holds its mean over the three seeds between
+       0.49 and 1.69, which is the pooled rms of the 48 edge errors within 30 %.
    * - 10
      - Capacitance-only extraction hides LO route resistance. A route 60 µm longer than the others
        delays its phase by about 0.9 ps, which by the edge weights costs a 50 dB point.
@@ -91,7 +100,9 @@ calculation. The last column names the run or test that covers it now, or says t
      - The eight LO routes are drawn with equal layer, width, length and vias, and route resistances
        calculated from the drawn geometry are added to the lo_core deck that supplies the edge times,
        where the 0.5 ps systematic budget is held.
-     - Not built yet: listed in ``signoff/pending`` under the layout.
+     - The eight routes are drawn equal (metal4, 30.66 µm, 7.87 Ω each, README, Blocks). The model's
+       edge deck simulates the capacitance-only extraction without them, which ``signoff/pending``
+       lists under the model.
    * - 11
      - RING is fLO/16, which falls exactly on bin 2 of the fLO/32 grid, where the plan read HRR3,
        and the divider's inner stages toggle at bins 4 and 8, inside the plan's floor bins. A RING
@@ -182,7 +193,12 @@ hand calculation and random draws of the boundary model. The rows keep the revie
      - blocks a binding row
      - The model takes a seed's edges and path gains from decks with the top cell's instance order,
        shown at seed 1 by edges within 0.05 ps of the channel run's.
-     - Not built yet: the agreement command and the model stand in ``signoff/pending``.
+     - ``agreement`` takes path gains from an .ac of the whole receiver held in preset, against the
+       same deck without mismatch, and the seed's LO edges from the channel run's own LO nodes. A
+       separate short whole-receiver deck gave the same draws (seed-to-seed edge differences within
+       0.25 ps) but moved every edge by up to 1.2 ps with the placement of time points under the
+       20 ps step cap, so the 0.05 ps match holds only within one run, where it holds by
+       construction.
    * - R10
      - A constant-gm reference has a zero-current state, and no row showed that it leaves it.
      - blocks the start-up requirement
@@ -195,11 +211,12 @@ hand calculation and random draws of the boundary model. The rows keep the revie
      - An overlap monitor in lo_core on phases 0 and 1, taken from the tap inverters, divided like
        RING and brought out as OVERLAP.
      - ``bench/overlap.sp`` (a ring started with an adjacent pair) and ``startup`` (OVERLAP quiet
-       after a normal start); the ctrl_bench cases are not built yet.
+       after a normal start); ``ctrl_bench`` injects an adjacent pair and a single gap into a running
+       ring, and holds each through the preset.
    * - R12
      - With every corner, seed, the model, the faults and the flow, CI needs about 260 CPU-minutes,
        which two cores cannot finish in 120 minutes.
      - blocks CI
      - At most 200 CPU-minutes and no run over 25 minutes, by a robust operating point first and
        then solver, tolerances and stimulus; the READY case a make target.
-     - ``.ci/run``, which prints its wall and CPU minutes.
+     - ``.ci/run``, which prints its wall and CPU minutes; ``make ready`` (800 ns at tt, outside CI).
