@@ -27,14 +27,33 @@ BODY_MODELS = ("rppd", "rhigh", "cap_cmim")
 # bench wire-load models stand for routing, which the overhead factor already holds
 NO_AREA = ("cparasitic",)
 
-# supply current at tt from each block's own testbench, as kept in the README Blocks table
+# supply current at tt by block: the block benches that the model bench runs, and the schematic
+# start-up bench for the clock circuits, each read from the sign-off run's own logs
 BLOCK_CURRENTS = [
-    ("lnta", "seven slices, CG gate replica and inverter bias", 2.78, "bench/lnta_ac.sp"),
-    ("clock_rx and lo_core", "clock receiver, clock bus, ring, LO inverters and switches", 7.85, "bench/startup.sp"),
-    ("tia (4)", "four TIAs of 1.80 mA", 4 * 1.80, "bench/tia_ac.sp"),
-    ("combiner", "7:5:7 network and two summing amplifiers", 4.20, "bench/combiner_ac.sp"),
-    ("bias", "two reference branches of 34.7 uA and 0.14 mA of dividers", 2 * 0.0347 + 0.14, "bench/bias_op.sp"),
+    ("lnta", "seven slices, CG gate replica and inverter bias", "model/tt/lnta/run.log", "idd_ma", 1, "bench/lnta_ac.sp"),
+    ("clock_rx and lo_core", "clock receiver, clock bus, ring, LO inverters and switches",
+     "startup/tt_release_0.0/run.log", "supply_ma", 1, "bench/startup.sp"),
+    ("tia (4)", "four TIAs", "model/tt/tia/run.log", "supply_ma", 4, "bench/tia_ac.sp"),
+    ("combiner", "7:5:7 network and two summing amplifiers", "model/tt/combiner/run.log", "supply_ma", 1, "bench/combiner_ac.sp"),
+    ("bias", "IBIAS mirrors, constant-gm reference and dividers", "model/tt/bias/run.log", "idd_ma", 1, "bench/bias_op.sp"),
 ]
+
+
+def block_currents(spec):
+    """(block, contents, current in mA, bench) at tt from the run's logs under spec."""
+    found = []
+    for block, contents, log, name, count, bench in BLOCK_CURRENTS:
+        path = spec / log
+        if not path.is_file():
+            raise DatasheetError(f"{path}: no such file; the block currents need the sign-off run's model and startup benches")
+        match = re.search(rf"(?m)^{name}\s*=\s*(\S+)", path.read_text(errors="replace"))
+        if not match:
+            raise DatasheetError(f"{path}: no line '{name} = number'")
+        current = float(match[1])
+        if not math.isfinite(current) or current <= 0:
+            raise DatasheetError(f"{path}: {name} = {match[1]} is not a positive current")
+        found.append((block, contents, count * abs(current), bench))
+    return found
 
 
 class DatasheetError(Exception):
@@ -563,17 +582,19 @@ def generate(root, build, out):
     ]
     if len(power) != 1:
         raise DatasheetError(f"{build / 'moulin_rx' / 'spec' / 'values.csv'}: expected one power value at tt")
-    total = sum(current for _, _, current, _ in BLOCK_CURRENTS)
+    currents = block_currents(build / "moulin_rx" / "spec")
+    total = sum(current for _, _, current, _ in currents)
     text += [
         f"The whole receiver draws {power[0].value:.2f} mW at tt, 1.2 V and 27 °C with the clock circuits "
         f"included (channel bench of the sign-off run, {SOURCES[power[0].netlist]}). The split by block "
-        "comes from each block's own testbench at tt on the schematic, run outside the sign-off, and was not "
-        "measured again by this run.",
+        "comes from the same run at tt: the block benches that the model bench runs, and the start-up bench "
+        "of the schematic lo_core with clock_rx at release phase 0. The blocks are simulated apart, so their "
+        "sum differs a little from the whole receiver's figure.",
         "",
         "| block | contents | supply current (mA) | power at 1.2 V (mW) | testbench |",
         "|---|---|---|---|---|",
         *[f"| {block} | {contents} | {current:.2f} | {1.2 * current:.2f} | `{bench}` |"
-          for block, contents, current, bench in BLOCK_CURRENTS],
+          for block, contents, current, bench in currents],
         f"| sum | | {total:.2f} | {1.2 * total:.2f} | |",
         "",
         "## Area",

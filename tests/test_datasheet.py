@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from moulin.datasheet import (DatasheetError, Value, block_areas, generate, meets, pending_reason, read_model,
+from moulin.datasheet import (DatasheetError, Value, block_areas, block_currents, generate, meets, pending_reason, read_model,
                               read_values, worst)
 
 CASES = Path(__file__).parent / "cases" / "datasheet"
@@ -141,3 +141,40 @@ def test_pending_reason_matches_a_pattern():
 def test_generator_fails_without_a_run(tmp_path):
     with pytest.raises(DatasheetError, match="values.csv: no such file"):
         generate(ROOT, tmp_path / "build", tmp_path / "doc")
+
+
+def write_block_logs(spec, skip=None):
+    lines = {
+        "model/tt/lnta/run.log": "idd_ma = 2.5e+00\n",
+        "startup/tt_release_0.0/run.log": "supply_current = -7.5e-03\nsupply_ma = 7.5\n",
+        "model/tt/tia/run.log": "supply_ma = 1.75e+00\n",
+        "model/tt/combiner/run.log": "supply_ma = 4.25e+00\n",
+        "model/tt/bias/run.log": "idd_ma = 2.0e-01\n",
+    }
+    for log, text in lines.items():
+        if log == skip:
+            continue
+        path = spec / log
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+
+
+def test_block_currents_from_run_logs(tmp_path):
+    write_block_logs(tmp_path)
+    currents = {block: current for block, _, current, _ in block_currents(tmp_path)}
+    assert currents["tia (4)"] == pytest.approx(7.0)
+    assert currents["combiner"] == pytest.approx(4.25)
+    assert sum(currents.values()) == pytest.approx(2.5 + 7.5 + 7.0 + 4.25 + 0.2)
+
+
+def test_block_currents_missing_log_fails(tmp_path):
+    write_block_logs(tmp_path, skip="model/tt/combiner/run.log")
+    with pytest.raises(DatasheetError, match="combiner"):
+        block_currents(tmp_path)
+
+
+def test_block_currents_missing_line_fails(tmp_path):
+    write_block_logs(tmp_path)
+    (tmp_path / "model/tt/bias/run.log").write_text("vcm3 = 0.3\n")
+    with pytest.raises(DatasheetError, match="idd_ma"):
+        block_currents(tmp_path)
