@@ -7,18 +7,25 @@
 .param tedge=50p
 .param tstart={6*tclk}
 .param tstop={tstart+17*tclk}
+.param tsettle={40*tclk}
+.param tkeep={tsettle-2*tclk}
 .csparam tclk={tclk}
 .csparam tstart={tstart}
 .csparam tstop={tstop}
+.csparam tsettle={tsettle}
+.csparam tkeep={tkeep}
 .csparam vsupply={vdd}
 
 vsupply vdd 0 {vdd}
 
-* master clock, 0.3 to 0.9 V open circuit per side behind 50 ohm, started at its mean
-vclkp clkp_src clkp_mid pulse(0.3 0.9 {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
-vclkp_start clkp_mid 0 pulse(0.3 0 {tclk/2} {tedge} {tedge} 1 2)
-vclkn clkn_src clkn_mid pulse(0.9 0.3 {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
-vclkn_start clkn_mid 0 pulse(-0.3 0 {tclk/2} {tedge} {tedge} 1 2)
+* master clock, 0.3 to 0.9 V open circuit per side behind 50 ohm
+* The settling run starts the clock at its mean. The edge run takes up the settled state at tshift
+* of the settling run, so its clock runs on from there with a negative delay.
+.param tshift=0
+vclkp clkp_src clkp_mid pulse(0.3 0.9 {tclk/2-tshift} {tedge} {tedge} {tclk/2-tedge} {tclk})
+vclkp_start clkp_mid 0 pulse({0.3*hold} 0 {tclk/2} {tedge} {tedge} 1 2)
+vclkn clkn_src clkn_mid pulse(0.9 0.3 {tclk/2-tshift} {tedge} {tedge} {tclk/2-tedge} {tclk})
+vclkn_start clkn_mid 0 pulse({-0.3*hold} 0 {tclk/2} {tedge} {tedge} 1 2)
 rclkp clkp_src clkp 50
 rclkn clkn_src clkn 50
 
@@ -51,20 +58,23 @@ rin7 in7 cm 50
 cring ring 0 20f
 coverlap overlap 0 20f
 
-* clock park for the operating point
+* clock park for the operating point of the settling run
 * The AC-coupled clock receiver rests at its trip points without a clock, where the ring has no
 * defined dc state. As in the top cell, ckp is pulled low and ckn high, so the bus rests at clk
 * high and clkb low, and the pulls let go before the first clock edge reaches the bus.
-vpark park 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0)
-vparkb parkb 0 pwl(0 0 0.2n 0 0.25n {vdd})
+vpark park 0 pwl(0 {vdd*hold} 0.2n {vdd*hold} 0.25n 0)
+vparkb parkb 0 pwl(0 {vdd*(1-hold)} 0.2n {vdd*(1-hold)} 0.25n {vdd})
 xparkp ckp park 0 0 sg13_lv_nmos w=1u l=0.13u
 xparkn ckn parkb vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * one token, from initial conditions
 * The extracted ring does not start from its preset at ss_hot and ss_cold, so the running ring is
-* started from initial conditions instead. The command solves this deck first with hold=1 (the
-* preset state) and writes edges_start.inc from it: .ic on the 32 stage nodes and on SET and SETB
-* released, and .nodeset on every other node of the core and the clock receiver.
+* started from initial conditions instead. The command first runs this deck with hold=1, the ring
+* held in preset while the AC-coupled clock receiver settles for tsettle, and writes
+* edges_start.inc from the saved time point nearest the middle of the last clk high time: .ic on
+* the 32 stage nodes, on SET and SETB released and on the clock receiver and bus, and .nodeset on
+* every other node of the core. A receiver started from its park would still be relaxing while
+* the edges are measured.
 .include edges_start.inc
 
 .save v(xcore.clk) v(xcore.lo0) v(xcore.lo1) v(xcore.lo2) v(xcore.lo3) v(xcore.lo4) v(xcore.lo5)
@@ -73,8 +83,8 @@ xparkn ckn parkb vdd vdd sg13_lv_pmos w=2u l=0.13u
 .control
 if hold > 0
   save all
-  op
-  print all > nodes.txt
+  tran 20p $&tsettle $&tkeep 20p
+  write settle.raw
 else
   tran 1p $&tstop 0 2p
   write edges.raw v(xcore.clk) v(xcore.lo0) v(xcore.lo1) v(xcore.lo2) v(xcore.lo3) v(xcore.lo4) v(xcore.lo5) v(xcore.lo6) v(xcore.lo7)

@@ -11,10 +11,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from spicelib import RawRead
 
 from moulin.channel import OUTPUTS, Stimulus, differential, measure_channel
-from moulin.edges import CLOCK, PHASES, THRESHOLD, edge_delays
-from moulin.nodeset import node_voltages
+from moulin.edges import CLOCK, PHASES, THRESHOLD, crossings, edge_delays
 from moulin.raw import RawError, read_log_values, read_traces
 from moulin.sensitivity import coefficients, sigma
 
@@ -532,29 +532,73 @@ for flop in ("first", "second"):
 RETIMER_NODE = re.compile(r"^xcore\.xretimer_")
 
 
+# the settled state is taken in mid-flight, so the whole clock path keeps its voltages
+CLOCK_PATH_NODE = re.compile(r"^(xclock\.\S+|ckp|ckn|xcore\.(clk|clkb|xbus_\w+))$")
+
+
 def start_lines(voltages):
-    """Initial conditions of the ring and the released preset lines, and a guess for every other core node."""
+    """Initial conditions of the ring, the released preset lines and the clock path, and a guess for every other core node."""
     ring = [f"v({name})={value:.4f}" for name, value in sorted(voltages.items()) if RING_NODE.match(name)]
     if len(ring) != 32:
         raise ModelError(f"{len(ring)} ring nodes in the preset state, 32 expected (q, a, b and c of eight stages)")
+    clock_path = [f"v({name})={value:.5f}" for name, value in sorted(voltages.items()) if CLOCK_PATH_NODE.match(name)]
+    if not {"v(ckp)", "v(ckn)", "v(xcore.clk)"} <= {line.split("=")[0] for line in clock_path}:
+        raise ModelError("no clock receiver or clock bus nodes in the settled state")
     ring += [f"v({name})={value}" for name, value in RELEASED.items()]
     guess = [f".nodeset v({name})={value:.4f}" for name, value in sorted(voltages.items())
-             if name.startswith(("xcore.", "xclock.")) and not RING_NODE.match(name) and not RETIMER_NODE.match(name) and name not in RELEASED]
-    return guess + [".ic " + " ".join(ring)]
+             if name.startswith("xcore.") and not CLOCK_PATH_NODE.match(name) and not RING_NODE.match(name) and not RETIMER_NODE.match(name)
+             and name not in RELEASED]
+    return guess + [".ic " + " ".join(ring)] + [".ic " + line for line in clock_path]
+
+
+def settled_state(path):
+    """Time and every node voltage at the saved point nearest the middle of the last whole clk high time."""
+    try:
+        raw = RawRead(str(path), dialect="ngspice", verbose=False)
+        names = raw.get_trace_names()
+        found = {name.lower(): name for name in names}
+        if "time" not in found:
+            raise ModelError(f"{path}: no time axis")
+        time = np.abs(np.asarray(raw.get_trace(found["time"]).get_wave(), dtype=float))
+        voltages = {}
+        for name in names:
+            key = name.lower()
+            if key == "time" or "#" in key or key.startswith(("i(", "@")):
+                continue
+            key = key[2:-1] if key.startswith("v(") and key.endswith(")") else key
+            voltages[key] = np.asarray(raw.get_trace(name).get_wave(), dtype=float)
+    except ModelError:
+        raise
+    except Exception as error:
+        raise ModelError(f"{path}: unreadable raw file ({type(error).__name__}: {error})") from None
+    clock = CLOCK[2:-1]
+    if clock not in voltages or "vdd" not in voltages:
+        raise ModelError(f"{path}: no trace {clock} or vdd")
+    level = float(np.median(voltages["vdd"])) / 2
+    rises = crossings(time, voltages[clock], level, +1)
+    falls = crossings(time, voltages[clock], level, -1)
+    whole = [(rise, falls[falls > rise][0]) for rise in rises if np.any(falls > rise)]
+    if not whole:
+        raise ModelError(f"{path}: no whole clk high time in the saved window")
+    index = int(np.argmin(np.abs(time - sum(whole[-1]) / 2)))
+    state = {name: float(trace[index]) for name, trace in voltages.items()}
+    if not all(np.isfinite(value) and abs(value) < 10 for value in state.values()):
+        raise ModelError(f"{path}: a node voltage lies outside the supply range")
+    return float(time[index]), state
 
 
 def run_edges(folder, header, netlist):
-    """The extracted core's edges: the preset state first, then the running ring started from it."""
+    """The extracted core's edges: the preset state with the clock receiver settled, then the running ring started from it."""
     preset = folder / "edges_preset"
     preset.mkdir(parents=True, exist_ok=True)
     (preset / "edges_start.inc").write_text("")
     simulate(preset, "edges preset", compose("model_edges.sp", header, netlist, first=[EXTRACTED], replace_text=[(".param hold=0", ".param hold=1")]))
-    voltages = node_voltages((preset / "nodes.txt").read_text())
+    shift, voltages = settled_state(preset / "settle.raw")
 
     running = folder / "edges"
     running.mkdir(parents=True, exist_ok=True)
     (running / "edges_start.inc").write_text("\n".join(start_lines(voltages)) + "\n")
-    simulate(running, "edges", compose("model_edges.sp", header, netlist, first=[EXTRACTED]))
+    simulate(running, "edges", compose("model_edges.sp", header, netlist, first=[EXTRACTED], replace_text=[(".param tshift=0", f".param tshift={shift:.12e}")]))
     # ngspice keeps the first definition, so the extracted core must be the one it reports keeping
     if not re.search(r"(?i)redefinition of \.subckt lo_core", (running / "run.err").read_text(errors="replace")):
         raise ModelError(f"{running}/run.err: no sign that the extracted lo_core replaced the schematic")

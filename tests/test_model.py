@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from rawfile import write_raw
 
 from moulin import model
 from moulin.edges import CLOCK, PHASES
@@ -206,13 +207,41 @@ def test_nominal_header_needs_a_mismatch_library(tmp_path):
 def test_start_lines_need_every_ring_node():
     voltages = {f"xcore.q{stage}": 0.0 for stage in range(8)}
     voltages.update({f"xcore.xstage{stage}_{node}": 1.2 for stage in range(8) for node in "abc"})
-    voltages.update({"xcore.set": 1.2, "xcore.setb": 0.0, "xcore.clk": 1.2, "xclock.yp": 0.7})
+    voltages.update({"xcore.set": 1.2, "xcore.setb": 0.0, "xcore.clk": 1.2, "xcore.lo0": 0.0, "xclock.yp": 0.7, "ckp": 0.05, "ckn": 1.15})
     lines = model.start_lines(voltages)
-    assert lines[-1].startswith(".ic ") and lines[-1].count("v(") == 32 + len(model.RELEASED)
-    assert "v(xcore.set)=0" in lines[-1] and ".nodeset v(xcore.clk)=1.2000" in lines
+    assert lines[-5].startswith(".ic ") and lines[-5].count("v(") == 32 + len(model.RELEASED)
+    assert "v(xcore.set)=0" in lines[-5] and ".nodeset v(xcore.lo0)=0.0000" in lines
+    assert {".ic v(xclock.yp)=0.70000", ".ic v(ckp)=0.05000", ".ic v(ckn)=1.15000", ".ic v(xcore.clk)=1.20000"} <= set(lines)
+    assert not any("xclock" in line or "clk" in line for line in lines if line.startswith(".nodeset"))
     del voltages["xcore.xstage5_b"]
     with pytest.raises(model.ModelError):
         model.start_lines(voltages)
+
+
+def test_start_lines_need_the_clock_receiver():
+    voltages = {f"xcore.q{stage}": 0.0 for stage in range(8)}
+    voltages.update({f"xcore.xstage{stage}_{node}": 1.2 for stage in range(8) for node in "abc"})
+    with pytest.raises(model.ModelError):
+        model.start_lines(voltages)
+
+
+def test_settled_state_takes_the_middle_of_the_last_clk_high_time(tmp_path):
+    steps = np.arange(0, 661)
+    time = steps * 1e-12
+    clock = np.where(steps % 200 < 100, 0.0, 1.2)
+    write_raw(tmp_path / "settle.raw", time, {"vdd": np.full(time.size, 1.2), "xcore.clk": clock, "v(ckp)": time * 1e9})
+    shift, state = model.settled_state(tmp_path / "settle.raw")
+    assert shift == pytest.approx(550e-12, abs=1e-12)
+    assert state["ckp"] == pytest.approx(0.55, abs=1e-3) and state["xcore.clk"] == 1.2
+
+
+def test_settled_state_needs_a_whole_clk_high_time(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.settled_state(tmp_path / "settle.raw")
+    time = np.arange(0, 301) * 1e-12
+    write_raw(tmp_path / "settle.raw", time, {"vdd": np.full(time.size, 1.2), "xcore.clk": np.where(time < 150e-12, 0.0, 1.2)})
+    with pytest.raises(model.ModelError):
+        model.settled_state(tmp_path / "settle.raw")
 
 
 # noise

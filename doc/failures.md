@@ -46,6 +46,7 @@ Each entry is a failure met while designing a block or a bench, its cause and th
 - **Forced adjacent pair lost at the slow corners.** The overlap bench starts the ring from two adjacent tokens with no preset, and at ss_hot and ss_cold the pair collapses to one token in the first nanosecond, while the clock chain is still starting. The case holds at tt and ff_cold.
 - **Start-up lost on the extracted core at the slow corners.** With 83 fF of drawn wire, SETB still rose after stage 1's master had opened, and the stage's preset pull-up held the master node at 0.65 V against the incoming token. Stronger SET and SETB buffers did not help, because the retimer output itself is late at ss_hot.
 - **Open: retimer too slow at the slow corners of the drawn core.** Clock-to-Q plus setup is 202.5 ps against 144 ps at ss_hot, and the extracted core does not start at ss_hot and ss_cold. On the schematic the sweep lost the token in 10 of 21 releases at ss_cold and in one at ss_hot, and since clock_rx's second and third stages were enlarged (below) it loses none at any corner (`.ci/run` of commit 2056cbd).
+- **Open: drawn ring too slow at the slow corners.** The model's edge deck starts the extracted ring from one token after a 40-period settling run of the clock receiver in the preset state, so that CLK and CLKB swing fully from the first edge. At ss_hot and ss_cold the stage outputs still switch 120, 130 and then 154 ps after the clock's rising edge against a 144 ps half period, and the next stage misses an edge, while the same start with a 400 ps clock runs the ring (rises 182 to 185 ps after the launching edge). The drawn flip-flops with their clock bus loads, and not only the retimer, therefore miss 3.47 GHz at the slow corners, where the schematic with estimated wire loads still meets it. No fix is in place.
 - **Clock park, tried and not kept.** Parking the bus at clk high while PRESET is asserted lets the preset pairs act and let go with every master closed, and a restart sync then starts the bus in a half period where the parked predriver outputs already rest at their parked levels. With the second and third stages of clock_rx enlarged to 4/8 and 5/10 µm and a sync of one flop and three latches clocked from the fourth stage, the schematic started at every corner and release phase, and the 2 ps sweep lost 3 of 21 releases at ss_cold near the sampling point, against 10 with the retimer (`signoff sim` runs outside CI). Drawn, the sync's nets carried 20 to 40 fF each. Every latch then needed two half periods to switch at ss_hot and the park was let go in steps, so the extracted core still did not start at ss_hot and ss_cold, and the retimer was kept.
 - **Earlier forms of the park.** A NAND and NOR fourth stage lost the clock at ss_hot, where every self-biased stage of clock_rx has a gain near one at 3.47 GHz and ckp swung only 0.18 to 0.94 V. Series devices in the predrivers shortened the low phase of clk from about 140 to 90 ps at ss_hot. Latches clocked from ckp or from a small copy of the fourth stage saw too little swing there. Two inverters in a chain put a quarter period between a latch's two clocks, and separate latches for run and park let them go in different half periods. The park needs a sync drawn as one compact cell with about twice that drive.
 - **lo_core dead at a crossed corner.** At ss, 1.14 V and −40 °C with rppd and MIM at their low extremes (ss_cold_passives) the clock chain did not toggle and start-up gave 0 good phases, because each self-biased stage of clock_rx had a gain near one at 3.47 GHz there. Its second stage went from 3/6 to 4/8 µm and its third from 3/6 to 5/10 µm, and lo_core starts at every crossing.
