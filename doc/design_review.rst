@@ -66,8 +66,9 @@ calculation. The last column names the run or test that covers it now, or says t
      - blocks CI
      - The blocker is a third window of the channel run, tuning has a one-window bench and powerup
        holds the master clock.
-     - The CPU table in the README, from the whole CI run. The channel run takes two to three times
-       its planned 11 CPU-minutes (21 to 38 minutes in the whole run).
+     - The CPU table in the README, from the whole CI run. The channel run takes about twice its
+       planned 11 CPU-minutes (18 to 28.5 wall minutes a corner in the whole run of d54b3d8), and
+       the whole run 217 CPU-minutes, which ``signoff/pending`` keeps open under ci_cost.
    * - 7
      - Window B straight after window A takes in the decaying stimulus, and a floor rule tied to the
        residual fails on LO products.

@@ -7,13 +7,14 @@ import math
 import re
 import subprocess
 import sys
+import textwrap
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 CONFIGS = ("moulin_rx", "lo_core")
 HEADER = ["row", "where", "value", "unit", "netlist"]
-SOURCES = {"schematic": "schematic", "layout": "extracted layout", "configured": "extracted layout"}
+SOURCES = {"schematic": "schematic", "layout": "extracted layout", "configured": "extracted layout", "model": "model"}
 MODEL_KEYS = ("hrr3_997_db", "hrr5_997_db", "hrr3_median_db", "hrr5_median_db", "nf_db", "hrr3_nominal_db",
               "hrr5_nominal_db", "seeds", "error_budget", "noise_budget")
 SEED_KEYS = ("hrr3_db", "hrr5_db")
@@ -122,6 +123,18 @@ def printed_one(printed, name, path):
     if len(printed.get(name, [])) != 1:
         raise DatasheetError(f"{path}: expected exactly one '{name} = number' line")
     return printed[name][0]
+
+
+def read_model_corner(folder):
+    """The model's output at one corner, or the error with which its command stopped there."""
+    folder = Path(folder)
+    if (folder / "model.json").is_file():
+        return read_model(folder / "model.json")
+    log = folder / "command.log"
+    errors = re.findall(r"(?m)^error: (.+)$", log.read_text(errors="replace")) if log.is_file() else []
+    if not errors:
+        raise DatasheetError(f"{folder / 'model.json'}: no such file, and no error in {log}; the model bench has not run at this corner")
+    return {"error": errors[-1]}
 
 
 def read_model(path):
@@ -260,10 +273,35 @@ def limit_text(spec):
     return f"≥ {figure(low)}{unit}" if low is not None else f"≤ {figure(high)}{unit}"
 
 
+COMMAND_SOURCES = {"ctrl_bench": "logic testbench (Icarus)", "ctrl_flow": "OpenROAD flow"}
+
+
 def source_of(spec, values):
-    if spec["figure"].startswith("model."):
+    bench = spec["figure"].split(".")[0]
+    if bench == "model":
         return "model"
+    if bench in COMMAND_SOURCES:
+        return COMMAND_SOURCES[bench]
     return ", ".join(sorted({SOURCES[value.netlist] for value in values}))
+
+
+def model_values(specs, values, models):
+    """Values of the model rows at the corners where the model ran, for rows that the run left without any.
+
+    A row whose bench stops at one corner gets no value in values.csv at all, so its other corners come
+    from the bench's own model.json.
+    """
+    added = []
+    for spec in specs:
+        bench, _, key = spec["figure"].partition(".")
+        if bench != "model" or any(value.row == spec["name"] for value in values):
+            continue
+        for corner, model in models.items():
+            if spec.get("corners") and corner not in spec["corners"]:
+                continue
+            if "error" not in model and key in model:
+                added.append(Value(spec["name"], corner, float(model[key]), spec.get("unit", ""), "model"))
+    return added
 
 
 # device area
@@ -424,7 +462,7 @@ def plot_noise(pyplot, model, path, caption):
     drawing, axes = pyplot.subplots(figsize=(4.2, 2.8))
     drawing.subplots_adjust(bottom=0.22, left=0.3)
     budget = sorted(model["noise_budget"].items(), key=lambda item: item[1])
-    axes.barh([name for name, _ in budget], [share for _, share in budget])
+    axes.barh([textwrap.fill(name, 16) for name, _ in budget], [share for _, share in budget])
     axes.set_xlabel("share of the output noise")
     axes.set_title(f"noise budget, tt, NF {model['nf_db']:.2f} dB")
     save(pyplot, drawing, path, caption)
@@ -514,7 +552,12 @@ def generate(root, build, out):
     # model
     models = {}
     if has_bench(root / "signoff" / "moulin_rx.toml", "model"):
-        models = {corner: read_model(spec_folder / "model" / corner / "model.json") for corner in corners}
+        models = {corner: read_model_corner(spec_folder / "model" / corner) for corner in corners}
+        if "error" in models["tt"]:
+            raise DatasheetError(f"{spec_folder / 'model' / 'tt'}: the model bench stopped at tt ({models['tt']['error']})")
+
+    if models:
+        values["moulin_rx"] += model_values(limits["moulin_rx"][1] + project["moulin_rx"], values["moulin_rx"], models)
 
     # area
     drawn = reports["lo_core"].get("figures", {}).get("lo_core.area_um2")
@@ -643,7 +686,9 @@ def generate(root, build, out):
             "| corner | HRR3 997th seed (dB) | HRR5 997th seed (dB) | HRR3 median (dB) | HRR5 median (dB) | NF (dB) |",
             "|---|---|---|---|---|---|",
             *[f"| {corner} | {model['hrr3_997_db']:.1f} | {model['hrr5_997_db']:.1f} | {model['hrr3_median_db']:.1f} "
-              f"| {model['hrr5_median_db']:.1f} | {model['nf_db']:.2f} |" for corner, model in models.items()],
+              f"| {model['hrr5_median_db']:.1f} | {model['nf_db']:.2f} |" if "error" not in model else
+              f"| {corner} | no figure: the model bench stopped ({model['error']}) | | | | |"
+              for corner, model in models.items()],
             "",
         ]
     else:

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from moulin.datasheet import (DatasheetError, Value, block_areas, block_currents, generate, meets, pending_reason, read_model,
+from moulin.datasheet import (DatasheetError, Value, block_areas, block_currents, model_values, read_model_corner, generate, meets, pending_reason, read_model,
                               read_values, worst)
 
 CASES = Path(__file__).parent / "cases" / "datasheet"
@@ -178,3 +178,22 @@ def test_block_currents_missing_line_fails(tmp_path):
     (tmp_path / "model/tt/bias/run.log").write_text("vcm3 = 0.3\n")
     with pytest.raises(DatasheetError, match="idd_ma"):
         block_currents(tmp_path)
+
+
+def test_model_corner_that_stopped_gives_its_error(tmp_path):
+    (tmp_path / "command.log").write_text("model: 2.1 CPU minutes\nerror: phase 0 falls 2 clock edges after its rise, expected 1\n")
+    assert read_model_corner(tmp_path) == {"error": "phase 0 falls 2 clock edges after its rise, expected 1"}
+
+
+def test_model_corner_without_output_or_error_fails(tmp_path):
+    (tmp_path / "command.log").write_text("model: 2.1 CPU minutes\n")
+    with pytest.raises(DatasheetError, match="no error"):
+        read_model_corner(tmp_path)
+
+
+def test_model_values_fill_the_corners_where_the_model_ran():
+    specs = [{"name": "nf", "figure": "model.nf_db", "unit": "dB"}, {"name": "gain", "figure": "channel.gain_db"}]
+    models = {"tt": {"nf_db": 8.3}, "ss_hot": {"error": "phase 0 does not rise"}, "ff_cold": {"nf_db": 7.4}}
+    added = model_values(specs, [], models)
+    assert [(value.row, value.corner, value.value) for value in added] == [("nf", "tt", 8.3), ("nf", "ff_cold", 7.4)]
+    assert model_values(specs, [Value("nf", "tt", 8.0, "dB", "schematic")], models) == []

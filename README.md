@@ -2,7 +2,7 @@
 
 moulin-rx is a zero-IF I/Q receive channel for industrial sensor radios in IHP SG13G2. It tunes from 0.30 to 0.45 GHz and rejects the third and fifth LO harmonics by two-stage polyphase harmonic rejection, untrimmed. Seven equal LNTA units grouped 2:3:2 feed eight-phase nMOS current-mode switches, four TIAs turn the eight switch outputs into four differential phases, and a 7:5:7 rppd combiner weights them 5:7:5 into I and Q. The two ratios build 41:29 for the sampled cosine, so their gain errors multiply.
 
-The IP is built from sg13_lv MOS, rppd and cap_cmim on one 1.2 V supply. The LO is made on chip by a one-hot ring of eight dynamic flip-flops clocked by an 8·fLO master clock. A small SystemVerilog controller (rx_ctrl) presets the ring from reset and on every EN rise. The LNTA's currents come from a constant-gm reference on rppd, so the conversion gain follows a resistor ratio over the corners.
+The IP is built from sg13_lv MOS, rppd and cap_cmim on one 1.2 V supply. The LO is made on chip by a one-hot ring of eight dynamic flip-flops clocked by an 8·fLO master clock. A small SystemVerilog controller (rx_ctrl) presets the ring from reset and on every EN rise, then counts RING and OVERLAP edges over every 16 CLKREF cycles and presets the ring again unless it holds exactly one token. The LNTA's currents come from a constant-gm reference on rppd, so the conversion gain follows a resistor ratio over the corners.
 
 ```
         +----------- lnta -----------+      +-------------- lo_core ---------------+
@@ -31,36 +31,45 @@ CLKREF, RSTN, EN, RING --> rx_ctrl --> PRESET, READY
 | READY | out | high while the ring holds one token and OVERLAP is quiet, judged by rx_ctrl every 16 CLKREF cycles; low while EN or RSTN is low |
 | VDD, VSS | supply | 1.2 V ± 5 % |
 
-The master clock must run whenever EN is high, because a stopped clock loses the ring's dynamic state. lo_core also returns OVERLAP, LO0 and LO1 both high for more than a quarter slot, divided by 16 like RING. rx_ctrl counts OVERLAP beside RING and raises READY only while it stays quiet.
+The master clock must run whenever EN is high, because a stopped clock loses the ring's dynamic state; rx_ctrl then drops READY and presets the ring again within 36 CLKREF cycles. While EN is low, rx_ctrl holds PRESET high, so the ring rests in its preset state. RSTN is not synchronised to CLKREF inside rx_ctrl, so its release must come from the chip's own CLKREF-domain reset synchroniser. lo_core also returns OVERLAP, LO0 and LO1 both high for more than a quarter slot, divided by 16 like RING. rx_ctrl counts OVERLAP beside RING and raises READY only while it stays quiet.
 
 ## Results
 
-The figures below come from one whole `.ci/run` of commit 2056cbd on a clean clone (`signoff run signoff/moulin_rx.toml` and `signoff run signoff/lo_core.toml`, seed 1 and mismatch samples 1 to 3). The whole-receiver benches simulate the block schematics, lo_core's without wire loads, because the extracted lo_core does not start at ss_hot and ss_cold (see lo_core below). A figure written as ≥ is a bound: the harmonic residual lay under the numerical floor of window A, and the bound is the wanted gain at the harmonic's own bin over that floor.
+The figures below come from one whole `.ci/run` of commit d54b3d8 on a clean clone (`signoff run signoff/moulin_rx.toml` and `signoff run signoff/lo_core.toml`, seed 1 and mismatch samples 1 to 3). The whole-receiver benches simulate the block schematics, lo_core's without wire loads, because the extracted lo_core does not run at ss_hot and ss_cold (see lo_core below). The model rows take their LO edges from the extracted lo_core. A figure written as ≥ is a bound: the harmonic residual lay under the numerical floor of window A, and the bound is the wanted gain at the harmonic's own bin over that floor.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| conversion gain, I and Q (dB) | 28 to 34 | 31.38 | 30.18 | 30.76 | 32.49 |
-| HRR3 without mismatch, I / Q (dB) | ≥ 55 | 74.4 / 79.7 | 73.4 / ≥ 83.0 | 67.8 / ≥ 81.1 | 76.3 / 82.2 |
-| HRR5 without mismatch, I / Q (dB) | ≥ 55 | ≥ 81.3 / ≥ 82.8 | ≥ 80.3 / 75.3 | 67.6 / ≥ 74.5 | 83.1 / ≥ 80.6 |
-| wanted-tone loss under a −25 dBm blocker at fLO + 81.36 MHz (dB) | ≤ 1 | 0.001 | 0.000 | 0.021 | −0.009 |
-| numerical floor, window A's odd bins 7 to 15, I / Q (dBc) | ≤ −75 | −94.2 / −95.7 | −93.2 / −89.8 | −90.1 / −89.2 | −97.7 / −93.2 |
-| window B's unused bins, I / Q (dBc, printed only) | | −91.2 / −70.8 | −84.4 / −71.0 | −75.4 / −63.1 | −83.2 / −71.9 |
-| supply power, clock circuits included (mW) | ≤ 48 at tt | 26.91 | | | |
-| gain at 300 / 450 MHz LO (dB) | 28 to 34 at tt | 32.26 / 31.28 | | | |
-| TIA phase margin, differential / common mode (°) | ≥ 45 | 65.3 / 79.4 | 66.4 / 76.8 | 63.6 / 81.1 | 63.6 / 80.5 |
-| summing amplifier phase margin, differential / common mode (°) | ≥ 45 | 71.5 / 79.5 | 71.3 / 74.3 | 72.4 / 81.8 | 71.6 / 82.0 |
+| conversion gain, I and Q (dB) | 28 to 34 | 31.32 | 30.11 | 30.70 | 32.44 |
+| HRR3 without mismatch, I / Q (dB) | ≥ 55 | 75.4 / 82.1 | 74.3 / ≥ 82.7 | 68.0 / ≥ 80.8 | 77.4 / 84.7 |
+| HRR5 without mismatch, I / Q (dB) | ≥ 55 | ≥ 80.8 / ≥ 82.5 | ≥ 79.8 / 76.5 | 67.4 / ≥ 74.3 | ≥ 84.8 / ≥ 80.5 |
+| wanted-tone loss under a −25 dBm blocker at fLO + 81.36 MHz (dB) | ≤ 1 | 0.002 | 0.002 | 0.022 | −0.009 |
+| numerical floor, window A's odd bins 7 to 15, I / Q (dBc) | ≤ −75 | −93.8 / −95.5 | −92.9 / −89.7 | −90.4 / −89.1 | −97.6 / −93.3 |
+| window B's unused bins, I / Q (dBc, printed only) | | −91.7 / −70.6 | −84.4 / −70.8 | −75.4 / −62.9 | −83.1 / −71.9 |
+| supply power, clock circuits included (mW) | ≤ 48 at tt | 26.90 | | | |
+| gain at 300 / 450 MHz LO (dB) | 28 to 34 at tt | 32.21 / 31.22 | | | |
+| TIA phase margin, differential / common mode (°) | ≥ 45 | 66.0 / 80.6 | 67.3 / 78.6 | 64.3 / 82.1 | 64.2 / 81.4 |
+| summing amplifier phase margin, differential / common mode (°) | ≥ 45 | 69.9 / 80.6 | 70.4 / 76.2 | 70.2 / 82.9 | 69.1 / 82.8 |
 | divider start-up, good phases at 4 release phases (schematic) | 8 | 8 | 8 | 8 | 8 |
-| output common-mode error after power-up (mV) | ≤ 30 | 8.5 | 8.6 | 6.8 | 8.2 |
-| LNTA current at the end of the ramp against its operating point (%) | ≤ 10 | 0.03 | 0.05 | 0.21 | 0.01 |
+| output common-mode error after power-up (mV) | ≤ 30 | 8.9 | 9.1 | 7.1 | 8.3 |
+| LNTA current at the end of the ramp against its operating point (%) | ≤ 10 | 0.03 | 0.05 | 0.20 | 0.01 |
 | releases without one token, retimer search and 2 ps steps | 0 | 0 | 0 | 0 | 0 |
-| HRR3 / HRR5 at mismatch samples 1, 2, 3, worse of I and Q (dB) | ≥ 50 | 65.6 / 71.8, **49.1** / **48.5**, 57.9 / 57.0 | | | |
-| HRR3 and HRR5 in 997 of 1000 seeds, NF (model) | ≥ 50 dB, ≤ 8 dB | model not built | | | |
+| HRR3 / HRR5 at mismatch samples 1, 2, 3, worse of I and Q (dB) | ≥ 50 at tt | 65.7 / 71.2, **49.1** / **48.5**, 58.0 / 57.1 | | | |
+| HRR3 of the model against the transistors at samples 1, 2, 3 (dB) | ≤ 4 at tt | 1.74, 3.58, 3.76 | | | |
+| measured over predicted edge variance, mean of samples 1 to 3 | 0.49 to 1.69 at tt | 1.53 (0.47, 2.72, 1.41) | | | |
+| HRR3 / HRR5 in 997 of 1000 seeds (model) | ≥ 50 | **47.99** / **47.99** | no edges | no edges | **49.66** / **49.43** |
+| median over the 1000 seeds, HRR3 / HRR5 (model, printed only) | | 56.1 / 56.4 | | | 57.7 / 57.9 |
+| HRR3 / HRR5 without mismatch (model; project row on HRR3 at tt) | ≥ 55 | 70.9 / 75.6 | no edges | no edges | 74.0 / 75.0 |
+| DSB NF at 433.92 MHz, estimate from block .noise (model) | ≤ 8 | **8.31** | no edges | no edges | 7.41 |
+| rx_ctrl testbench, failures / unknown outputs | 0 / 0 | 0 / 0 | | | |
+| rx_ctrl flow, setup / hold slack (ns), violations | ≥ 0, ≥ 0, 0 | 28.31 / 0.107, 0 | | | |
 
-The stretch rows (HRR of 60 dB without mismatch) are met at every corner. Five figures lie above the ideal 41:29 staircase (78.4 dB for HRR3, 82.9 dB for HRR5) or bound it: Q HRR3 79.7 dB at tt and 82.2 dB at ff_cold, the Q HRR3 bounds at ss_hot and ss_cold, and I HRR5 83.1 dB at ff_cold. The staircase's own harmonic residuals are 1.2·10⁻⁴ and 0.7·10⁻⁴ of the fundamental. Untrimmed slot-weight deviations of the same order, from the group B to group A transconductance ratio (1.5001 in `bench/lnta_ac.sp` at every crossed corner) and from the combiner's rppd parasitics, add to them with either sign, and I and Q use different weight sets, so one output can land above the staircase while the other lands below. The whole-receiver solver setting also moves HRR figures by up to 6 dB (Simulation cost below), so figures this far above the limit say only that the rows hold with margin. The LNTA's own roll-off from fLO to 3fLO and 5fLO is under 0.03 dB (`bench/lnta_ac.sp`) and explains none of it.
+The stretch rows of the transistors (HRR of 60 dB without mismatch) are met at every corner. Three figures lie above the ideal 41:29 staircase (78.4 dB for HRR3, 82.9 dB for HRR5) and several bounds reach it: Q HRR3 82.1 dB at tt and 84.7 dB at ff_cold, and I HRR5 84.8 dB at ff_cold (a bound). The staircase's own harmonic residuals are 1.2·10⁻⁴ and 0.7·10⁻⁴ of the fundamental. Untrimmed slot-weight deviations of the same order, from the group B to group A transconductance ratio (1.5001 in `bench/lnta_ac.sp` at every crossed corner) and from the combiner's rppd parasitics, add to them with either sign, and I and Q use different weight sets, so one output can land above the staircase while the other lands below. The whole-receiver solver setting also moves HRR figures by up to 6 dB (Simulation cost below), so figures this far above the limit say only that the rows hold with margin. The LNTA's own roll-off from fLO to 3fLO and 5fLO is under 0.03 dB (`bench/lnta_ac.sp`) and explains none of it.
 
-Mismatch sample 2 misses HRR3 by 0.9 dB and HRR5 by 1.5 dB. The LO edges still deviate 1.24 ps rms at tt and 1.11 ps at ss_cold over 20 seeds of the schematic (`make edges`), predicted 1.13 and 1.32 ps from per-device sensitivities, against the 0.5 ps that the 997th seed at 50 dB needs. The largest terms are the pMOS length mismatch of the flip-flop output inverter, the LO inverter and the slave pass device, because at 0.13 µm the pMOS threshold moves about 4.6 mV per nm and the kit's 2 nm length mismatch does not shrink with area. With clock_rx's second and third stages enlarged, sample 2 moved from 50.1 to 49.1 dB (HRR3) and from 49.3 to 48.5 dB (HRR5), within the solver setting's uncertainty.
+Mismatch sample 2 misses HRR3 by 0.9 dB and HRR5 by 1.5 dB, and the model's 997th seed misses 50 dB by 2 dB at tt, both for the same cause. The LO edges deviate 1.24 ps rms at tt and 1.11 ps at ss_cold over 20 seeds of the schematic (`make edges`), predicted 1.13 and 1.32 ps from per-device sensitivities, against the 0.5 ps that the 997th seed at 50 dB needs. In the model the ring and LO-driver devices make 97.7 % of the harmonic residual power at tt (`make budget`). The largest terms are the pMOS length mismatch of the flip-flop output inverter, the LO inverter and the slave pass device, because at 0.13 µm the pMOS threshold moves about 4.6 mV per nm and the kit's 2 nm length mismatch does not shrink with area. The model agrees with the transistors on HRR3 within 3.8 dB at the three samples, but the two channel runs with one LO edge delayed do not confirm its edge weights (`doc/edge_weights.md`).
 
-The retimer releases SET and SETB 150 to 300 ps after its clock edge at the slow corners on the extracted lo_core, whose SET and SETB carry 56 and 83 fF of drawn wire, against a 144 ps half period, and the drawn ring does not start at ss_hot and ss_cold. On the schematic every release of the sweep leaves one token at every corner since clock_rx's stages were enlarged (sampling points −60, −91, −102 and −46 ps at tt, ss_hot, ss_cold and ff_cold).
+The model's NF of 8.31 dB at tt misses the 8 dB limit. The TIAs make 34 % of the output noise and the combiner 31 %, against the plan's allowance of 1.3 dB for both, although the combiner units were already halved to 1 kΩ (`doc/failures.md`). The model's conversion gain lies 0.95 dB under the channel run's, which reads its NF high by up to that much.
+
+At ss_hot and ss_cold the drawn core does not run. Its retimer releases SET and SETB 150 to 300 ps after its clock edge, against a 144 ps half period, and the model's edge deck, which starts the extracted ring from one token with a settled clock receiver, shows that the drawn ring itself switches its stages 120 to 154 ps after the clock edge and misses edges. On the schematic every release of the sweep leaves one token at every corner (sampling points −60, −91, −102 and −46 ps at tt, ss_hot, ss_cold and ff_cold), which is why the whole-receiver benches keep the schematic lo_core.
 
 | lo_core, extracted (`signoff/lo_core.toml`) | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -70,7 +79,7 @@ The retimer releases SET and SETB 150 to 300 ps after its clock edge at the slow
 | period-2 / period-4 parts of the stage delays (ps) | < 0.15 | 0.006 / 0.105 | not measured | not measured | 0.016 / 0.090 |
 | OVERLAP toggles with two adjacent tokens | ≥ 1 | **0** | **0** | 1 | 1 |
 
-`signoff/pending` lists every open row with its reason and figure, and every part that is not built yet. `doc/crossed_corners.md` gives each block's shortest bench at the crossed corners (`make crossed`). lo_core starts at every crossing since clock_rx's second and third stages were enlarged.
+The four planted faults of `tests/faults/` were caught in the same run: a ring stage without its preset device (divider_startup), a combiner string wired from the wrong TIA output (model HRR3 without mismatch 39.7 dB at tt), the RING count's lower bound one too high (ctrl_bench), and a switch unit drawn twice (LVS). `signoff/pending` lists every open row with its reason and figure, and every part that is not built yet. `doc/crossed_corners.md` gives each block's shortest bench at the crossed corners (`make crossed`). `doc/datasheet.md`, generated by `make datasheet` from the same run, gives every row at every corner with its source.
 
 ## Sign-off
 
@@ -126,21 +135,26 @@ lo_core is drawn by `layout/lo_core.py` with the kit's nMOS and pMOS PCells, 211
 
 Every deck runs ngspice on one thread with fixed seeds and saves only the nodes that it reads. The whole-receiver decks use reltol 1e-3, trtol 20 and a 20 ps step cap. Against reltol 1e-4, trtol 7 and a 4 ps cap, one whole channel run at tt (this receiver, before the tuning window moved) gave the same gain (31.384 against 31.387 dB on I), blocker loss (within 0.002 dB) and power (26.749 against 26.743 mW) in 1020 instead of 2447 CPU-seconds. Its HRR figures came out up to 6.2 dB lower (I HRR3 73.9 against 77.9 dB, Q HRR5 74.7 against ≥ 80.8 dB), and its window-A floor lay at −93.8 against −95.6 dBc. The harmonic residuals sit only 12 to 20 dB above the floor, so the cheaper setting's HRR figures carry a numerical error of a few dB. That is small against the margin of every HRR row without mismatch (55 dB against 70 dB or more), but of the order of the margin of the mismatch samples, which `signoff/pending` says where it matters. Moving the slower setting's cap from 4 to 3.8 ps moved every figure by at most 0.024 dB, so it is the reference. Trapezoidal integration at the cheaper tolerances cost 779 CPU-seconds and disagreed as much.
 
-`.ci/run` gives the lo_core configuration three eighths of the machine's cores and the whole receiver the rest, so no simulation shares a core. CPU minutes a run, measured at tt with the machine not oversubscribed:
+The lo_core decks (`signoff/lo_core.toml`) use the same loose tolerances with KLU, and the start-up and overlap decks a 20 ps cap and a smooth master clock without breakpoints. One extracted start-up run at tt then took 47 instead of 153 CPU-seconds with the same good phases, and every figure of the start-up and overlap rows kept its value. The edge deck sets reltol 1e-4 and trtol 7 back and keeps its pulse clock, and gave the same edge figures at tt. The whole-receiver decks keep their pulse clock too: without breakpoints the tt channel run took 800 instead of about 1020 CPU-seconds, but its Q floor rose from −95.7 to −84.4 dBc and Q HRR3 fell by 15 dB (`doc/failures.md`). KLU saved 7 % on the whole receiver and is not used there, because the model's block decks run .noise, which KLU breaks.
 
-| bench | runs | CPU minutes each |
+`.ci/run` runs the whole receiver with as many jobs as the machine has cores and lo_core with a quarter of that beside it. Minutes a run in the whole CI run of commit d54b3d8, as wall time with ten jobs on eight cores, which overstates CPU time by up to a quarter (the model and agreement commands print their own CPU time):
+
+| bench | runs | minutes each |
 |---|---|---|
-| channel (387 ns) | 4 corners | 17.1 |
-| agreement (273 ns) | 3 samples | about 12 (scaled from the channel run) |
-| tuning (177 ns, window from 70 ns) | 2 | 5.7 |
-| retime_setup (21 releases of about 4 ns) | 4 | 3.7 |
-| startup, schematic (10 ns) | 16 | 0.5 |
-| startup, extracted (10 ns) | 16 | 2.0 to 2.5 |
-| edges, extracted (about 11 ns) | 4 | 3.6 |
-| overlap, extracted (27 ns) | 4 | 6.3 |
-| powerup, tia_loop, sum_loop, nodeset | 16 | 1.2 at most |
+| channel (387 ns) | 4 corners | 18 to 28.5 |
+| agreement (windows A and B, 273 ns, and the model) | 3 samples | 13.7 to 14.1 CPU |
+| tuning (177 ns, window from 70 ns) | 2 | 7.4 to 8.7 |
+| retime_setup (21 releases of about 4 ns) | 4 | 4.7 |
+| model (block .ac and .noise, unit sensitivities, a settling run and 17 clock periods of the extracted core) | 4 corners | 3.7 to 3.9 CPU at tt and ff_cold, about 5 until the edge check stops it at ss_hot and ss_cold |
+| ctrl_flow (OpenROAD, slow and fast corners) | 1 | 4.5 |
+| startup, schematic (10 ns) | 16 | 0.3 |
+| startup, extracted (10 ns) | 16 | 0.8 |
+| edges, extracted (about 11 ns) | 4 | 4.0 |
+| overlap, extracted (27 ns) | 4 | 2.8 |
+| powerup, tia_loop, sum_loop, ctrl_bench | 13 | 1.7 at most |
+| faults (16 start-up runs, the model at tt, the testbench, a layout and LVS) | 4 | 4 minutes of wall time in all |
 
-The whole `.ci/run` of commit 2056cbd took 30.6 wall minutes and 218.5 CPU minutes on 8 cores, so a 2-core machine would need close to two hours. The whole-receiver benches simulate the lo_core schematic, because the extracted core makes them about six times slower: 12 ns of the tt channel deck took 496 CPU-seconds with an extracted lo_core (a trial version with a larger control band) against 78 with the schematic.
+The whole `.ci/run` of commit d54b3d8 took 33.0 wall minutes and 217.1 CPU minutes on 8 cores, against the aim of 30 minutes and 200 CPU minutes, so a 2-core machine would need close to two hours. The whole-receiver benches simulate the lo_core schematic, because the extracted core makes them about six times slower: 12 ns of the tt channel deck took 496 CPU-seconds with an extracted lo_core (a trial version with a larger control band) against 78 with the schematic. A `make ready` run at tt, outside CI and before the combiner units were halved, took 32 CPU minutes, and READY rose at 739 ns.
 
 ## Files
 
