@@ -101,9 +101,11 @@ calculation. The last column names the run or test that covers it now, or says t
      - The eight LO routes are drawn with equal layer, width, length and vias, and route resistances
        calculated from the drawn geometry are added to the lo_core deck that supplies the edge times,
        where the 0.5 ps systematic budget is held.
-     - The eight routes are drawn equal (metal4, 30.66 µm, 7.87 Ω each, README, Blocks). The model's
-       edge deck simulates the capacitance-only extraction without them, which ``signoff/pending``
-       lists under the model.
+     - The eight routes are drawn equal (metal4, 30.66 µm, 7.87 Ω each, README, Blocks), but the
+       part from each driver's track to its switch track runs from 6.21 to 7.78 Ω (printed by
+       ``make layout``), about 0.17 ps of spread with 110 fF of LO load. The model's edge deck
+       simulates the capacitance-only extraction without them, which ``signoff/pending`` lists
+       under the model.
    * - 11
      - RING is fLO/16, which falls exactly on bin 2 of the fLO/32 grid, where the plan read HRR3,
        and the divider's inner stages toggle at bins 4 and 8, inside the plan's floor bins. A RING

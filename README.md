@@ -111,7 +111,7 @@ make test         # measurement code tests (pytest)
 | `make ctrl-bench` | the self-checking rx_ctrl testbench in Icarus (`tb/rx_ctrl_tb.sv`), printing failures and unknown outputs |
 | `make flow` | the OpenROAD flow on rx_ctrl (`flow/rx_ctrl.sh`) in `build/flow/rx_ctrl`, printing setup and hold slack and violations |
 | `make ready` | the whole receiver from reset to READY at tt (`bench/ready.sp`, 800 ns, about 35 CPU minutes), outside the sign-off |
-| `make datasheet` | writes `doc/datasheet.md` and its plots from the last sign-off run in `build/signoff`, naming its commit, and fails if a result that it needs is missing |
+| `make datasheet` | writes `doc/datasheet.md` and its plots from the last sign-off run in `build/signoff` (`make signoff` or `.ci/run` first), naming its commit, and fails if a result that it needs is missing |
 
 Results of `make` targets land in `build/`, and every target that needs them installs the Python packages of `requirements.txt` first. Tools used: ngspice 45 with XSPICE and its Icarus co-simulation (`d_cosim`), Icarus Verilog 13, KLayout 0.30 with the kit's PCells, OpenROAD-flow-scripts under `FLOW_HOME` (platform ihp-sg13g2), the IHP SG13G2 PDK under `PDK_ROOT`, and Python 3.11 with numpy, scipy, spicelib, pytest and matplotlib.
 
@@ -127,7 +127,7 @@ Results of `make` targets land in `build/`, and every target that needs them ins
 | `circuit/bias.sp` | IBIAS mirrors (20 µA sinks), constant-gm reference on a 2 kΩ rppd with its start-up, VDD/4 and VDD/2 references | 34.7 µA in each reference branch, 0.14 mA in the dividers (`bench/bias_op.sp`, tt) | 0.3 mA |
 | `circuit/moulin_rx.sp` | top level, rx_ctrl co-simulation, its PRESET driver (RSTN also presets the ring, as the logic's reset does) and the clock park held in reset | | |
 
-lo_core is drawn by `layout/lo_core.py` with the kit's nMOS and pMOS PCells, 211.0 × 120.8 µm (0.0255 mm²). The switch array is two facing rows of 112 units with the phases interleaved 0, 7, 1, 6, 2, 5, 3, 4 and the upper row mirrored, so every phase's centroid sits at the array centre. The eight stages are one cell placed eight times, each flip-flop over its mirrored LO inverter, fed by H-trees for CLK, CLKB and SETB with equal leaves. The eight LO routes are equal: metal4, 0.8 µm wide, 30.66 µm long, 4 + 4 Via3, 7.87 Ω end to end (metal4 at 0.088 Ω/sq and 9 Ω a Via3). The extracted LO loads are 97 to 121 fF, but their period-2 and period-4 patterns, the ones that reach HRR3 and HRR5, are 0.37 and 0.03 fF. `doc/lo_core_layout.png` shows the cell.
+lo_core is drawn by `layout/lo_core.py` with the kit's nMOS and pMOS PCells, 211.0 × 120.8 µm (0.0255 mm²). The switch array is two facing rows of 112 units with the phases interleaved 0, 7, 1, 6, 2, 5, 3, 4 and the upper row mirrored, so every phase's centroid sits at the array centre. The eight stages are one cell placed eight times, each flip-flop over its mirrored LO inverter, fed by H-trees for CLK, CLKB and SETB with equal leaves. The eight LO routes are equal: metal4, 0.8 µm wide, 30.66 µm long, 4 + 4 Via3, 7.87 Ω end to end (metal4 at 0.088 Ω/sq and 9 Ω a Via3). The part from each driver's track to its switch track, as `make layout` prints it, runs from 6.21 Ω (LO4) to 7.78 Ω (LO0), about 0.17 ps of spread with 110 fF of load, which the capacitance-only extraction does not simulate. The extracted LO loads are 97 to 121 fF, but their period-2 and period-4 patterns, the ones that reach HRR3 and HRR5, are 0.37 and 0.03 fF. `doc/lo_core_layout.png` shows the cell.
 
 ![lo_core layout](doc/lo_core_layout.png)
 
