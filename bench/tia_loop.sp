@@ -22,10 +22,10 @@ xsrcn inn vdd vcm switch_source
 xdut inp inn outp outn vcm ib vdd 0 fbp fbn cmo cmi tia
 
 * t1 load, two weight-5 combiner inputs per side
-xrlp1 outp sum 0 rppd w=1.5u l=40.4u  $ 7 kohm, to the i summing node
-xrlp2 outp sum 0 rppd w=1.5u l=40.4u  $ 7 kohm, to the q summing node
-xrln1 outn sum 0 rppd w=1.5u l=40.4u  $ 7 kohm, to the i summing node
-xrln2 outn sum 0 rppd w=1.5u l=40.4u  $ 7 kohm, to the q summing node
+xrlp1 outp sum 0 rppd w=1.5u l=20.1u  $ 3.5 kohm, to the i summing node
+xrlp2 outp sum 0 rppd w=1.5u l=20.1u  $ 3.5 kohm, to the q summing node
+xrln1 outn sum 0 rppd w=1.5u l=20.1u  $ 3.5 kohm, to the i summing node
+xrln2 outn sum 0 rppd w=1.5u l=20.1u  $ 3.5 kohm, to the q summing node
 xclp outp 0 cparasitic c=0.2p  $ estimated wiring to the combiner
 xcln outn 0 cparasitic c=0.2p  $ estimated wiring to the combiner
 

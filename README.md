@@ -123,7 +123,7 @@ Results of `make` targets land in `build/`, and every target that needs them ins
 | `circuit/clock_rx.sp` | master-clock front end: 100 Ω termination, AC coupling, resistively loaded input pair, two AC-coupled self-biased stages of 4/8 and 5/10 µm (schematic) | in the lo_core figure | 2.0 mA |
 | `circuit/lo_core.sp` | clock bus drivers, TSPC preset retimer, ring of 8 flip-flops, LO inverters, RING divider, overlap monitor, 48-switch mixer (112 unit switches), drawn | 7.85 mA with clock_rx (`bench/startup.sp`, tt, schematic) | 6 to 12 mA |
 | `circuit/tia.sp`, `circuit/ota.sp` | four TIAs, each an ota with R_F = 2.6 kΩ and C_F = 3.06 pF | 1.80 mA each (`bench/tia_ac.sp`, tt) | 2.0 mA each |
-| `circuit/combiner.sp` | 7:5:7 network of 1 kΩ rppd units into two summing amplifiers | 4.29 mA (`bench/combiner_ac.sp` in the model bench, tt) | 4.0 mA |
+| `circuit/combiner.sp` | 7:5:7 network of 500 Ω rppd units into two summing amplifiers | `bench/combiner_ac.sp` in the model bench (datasheet, Power) | 4.0 mA |
 | `circuit/bias.sp` | IBIAS mirrors (20 µA sinks), constant-gm reference on a 2 kΩ rppd with its start-up, VDD/4 and VDD/2 references | 34.7 µA in each reference branch, 0.14 mA in the dividers (`bench/bias_op.sp`, tt) | 0.3 mA |
 | `circuit/moulin_rx.sp` | top level, rx_ctrl co-simulation, its PRESET driver (RSTN also presets the ring, as the logic's reset does) and the clock park held in reset | | |
 

@@ -20,7 +20,7 @@ Each entry is a failure met while designing a block or a bench, its cause and th
 - **Summing amplifier phase margin of 27°.** A pole at the summing node. 0.3 pF across each feedback resistor and 0.4 pF between the summing nodes fix it, at the cost of a pole near 53 MHz (−0.46 dB and −18° at 13.56 MHz, equal in I and Q).
 - **Differential loop gain of 18 dB at 13.56 MHz.** The Miller capacitor was cut from 0.6 to 0.25 pF and the TIA input capacitor from 6 to 5 pF.
 - **Weight phase skew of 0.15° at 13.56 MHz.** rppd parasitic capacitance differs between the 5-unit and 7-unit inputs. 1.5 µm wide units bring it to 0.09°.
-- **NF of 8.99 dB in the budget model.** With 2 kΩ rppd units the combiner gave 38.8 nV/√Hz at its differential output against about 21 nV/√Hz of source noise there, 41 % of the output noise at tt, where the plan had allowed 0.3 dB. Attempt 1 halved every unit to 1 kΩ (1.5 × 5.52 µm) and doubled the feedback and summing-node capacitors to keep their time constants: the model reads 8.31 dB at tt, with the TIAs (34 %) and the combiner (31 %) still the largest shares, and the channel at tt kept its gain (31.32 dB) and HRR. The TIA's own noise is set by R_F = 2.6 kΩ, which the ±0.15 V swing at the TIA output does not let grow, so nf stays open.
+- **NF of 8.99 dB in the budget model, two attempts.** With 2 kΩ rppd units the combiner gave 38.8 nV/√Hz at its differential output against about 21 nV/√Hz of source noise there, 41 % of the output noise at tt, where the plan had allowed 0.3 dB. Attempt 1 halved every unit to 1 kΩ (1.5 × 5.52 µm) and doubled the feedback and summing-node capacitors to keep their time constants: the model reads 8.31 dB at tt, with the TIAs (34 %) and the combiner (31 %) still the largest shares, and the channel at tt kept its gain (31.32 dB) and HRR. Attempt 2 halved the units again to 500 Ω (1.5 × 2.62 µm) with 1.2 and 1.6 pF capacitors: the model reads 7.94 dB at tt, the combiner's share falls to 25 % and the TIAs' rises to 37 %, and the tt channel kept its gain (31.25 dB), HRR and power, with every TIA and summing-amplifier phase margin above 65°. The TIA's own noise is set by R_F = 2.6 kΩ, which the ±0.15 V swing at the TIA output does not let grow. Note that the model may count the LNTA's output shunt twice, once in `bench/lnta_ac.sp` (its output into 50 Ω) and again in `bench/tia_ac.sp`, whose 1 kΩ beside the TIA input lowers the TIA's transimpedance by 1.22 dB at tt, which would explain most of the model's 0.95 dB gain deficit against the channel.
 - **Bench supply fixed at 1.2 V.** A `.param vdd=1.2` in a bench deck overrode the corner's supply. Bench decks hold no supply value of their own.
 
 ## Benches and measurement
