@@ -30,7 +30,7 @@ calculation. The last column names the run or test that covers it now, or says t
      - Edge sigma at most 0.3 ps and systematic error at most 0.5 ps at every corner, one combined
        99.7 % point over I and Q, devices sized for the absolute 2 nm length mismatch.
      - ``model`` rows (hrr3_mismatch, hrr5_mismatch) and ``agreement`` (hrr3_seeds, hrr5_seeds). The
-       model gives 47.96 dB (HRR3) at tt with the measured edge spread, so both stand in
+       model gives 48.10 dB (HRR3) at tt with the measured edge spread, so both stand in
        ``signoff/pending`` with edge_sigma.
    * - 3
      - The model's edge weight A_p is wrong for a current-mode mixer: with a gap between phases the
@@ -67,8 +67,8 @@ calculation. The last column names the run or test that covers it now, or says t
      - The blocker is a third window of the channel run, tuning has a one-window bench and powerup
        holds the master clock.
      - The CPU table in the README, from the whole CI run. The channel run takes about twice its
-       planned 11 CPU-minutes (18 to 28.5 wall minutes a corner in the whole run of d54b3d8), and
-       the whole run 217 CPU-minutes, which ``signoff/pending`` keeps open under ci_cost.
+       planned 11 CPU-minutes (18.4 to 26.3 wall minutes a corner in the whole run of 26d3f0a), and
+       the whole run 207 CPU-minutes, which ``signoff/pending`` keeps open under ci_cost.
    * - 7
      - Window B straight after window A takes in the decaying stimulus, and a floor rule tied to the
        residual fails on LO products.
@@ -81,9 +81,10 @@ calculation. The last column names the run or test that covers it now, or says t
      - The LNTA noise estimate left out the CG load's noise, which is not cancelled.
      - degrades margin
      - CG load noise current at most a quarter of the CG device's, noise budget 5.5 dB.
-     - ``model`` (nf_db, with each source's share of the output noise). The model gives 8.31 dB at
-       tt, with the TIAs and the combiner as the largest shares, so the plan's TIA and combiner
-       allowances did not hold and nf stands in ``signoff/pending``.
+     - ``model`` (nf_db, with each source's share of the output noise). With 2 kΩ combiner units
+       the model gave 8.99 dB at tt, so the plan's TIA and combiner allowances did not hold. With
+       500 Ω units it gives 7.94 dB at tt and 7.03 dB at ff_cold, and none at ss_hot and ss_cold,
+       where nf stands in ``signoff/pending``.
    * - 9
      - The agreement runs give the model measured edges, so the model's own mismatch step (kit
        coefficients through sensitivities) is never compared with anything. A model that predicts

@@ -35,39 +35,39 @@ The master clock must run whenever EN is high, because a stopped clock loses the
 
 ## Results
 
-The figures below come from one whole `.ci/run` of commit d54b3d8 on a clean clone (`signoff run signoff/moulin_rx.toml` and `signoff run signoff/lo_core.toml`, seed 1 and mismatch samples 1 to 3). The whole-receiver benches simulate the block schematics, lo_core's without wire loads, because the extracted lo_core does not run at ss_hot and ss_cold (see lo_core below). The model rows take their LO edges from the extracted lo_core. A figure written as ≥ is a bound: the harmonic residual lay under the numerical floor of window A, and the bound is the wanted gain at the harmonic's own bin over that floor.
+The figures below come from one whole `.ci/run` of commit 26d3f0a on a clean clone (`signoff run signoff/moulin_rx.toml` and `signoff run signoff/lo_core.toml`, seed 1 and mismatch samples 1 to 3). The whole-receiver benches simulate the block schematics, lo_core's without wire loads, because the extracted lo_core does not run at ss_hot and ss_cold (see lo_core below). The model rows take their LO edges from the extracted lo_core. A figure written as ≥ is a bound: the harmonic residual lay under the numerical floor of window A, and the bound is the wanted gain at the harmonic's own bin over that floor.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| conversion gain, I and Q (dB) | 28 to 34 | 31.32 | 30.11 | 30.70 | 32.44 |
-| HRR3 without mismatch, I / Q (dB) | ≥ 55 | 75.4 / 82.1 | 74.3 / ≥ 82.7 | 68.0 / ≥ 80.8 | 77.4 / 84.7 |
-| HRR5 without mismatch, I / Q (dB) | ≥ 55 | ≥ 80.8 / ≥ 82.5 | ≥ 79.8 / 76.5 | 67.4 / ≥ 74.3 | ≥ 84.8 / ≥ 80.5 |
-| wanted-tone loss under a −25 dBm blocker at fLO + 81.36 MHz (dB) | ≤ 1 | 0.002 | 0.002 | 0.022 | −0.009 |
-| numerical floor, window A's odd bins 7 to 15, I / Q (dBc) | ≤ −75 | −93.8 / −95.5 | −92.9 / −89.7 | −90.4 / −89.1 | −97.6 / −93.3 |
-| window B's unused bins, I / Q (dBc, printed only) | | −91.7 / −70.6 | −84.4 / −70.8 | −75.4 / −62.9 | −83.1 / −71.9 |
+| conversion gain, I and Q (dB) | 28 to 34 | 31.25 | 30.01 | 30.64 | 32.39 |
+| HRR3 without mismatch, I / Q (dB) | ≥ 55 | 75.9 / 81.6 | 74.4 / 79.7 | 68.2 / ≥ 80.7 | 77.5 / 85.3 |
+| HRR5 without mismatch, I / Q (dB) | ≥ 55 | ≥ 80.6 / ≥ 82.5 | 79.6 / 76.1 | 67.0 / ≥ 74.2 | ≥ 84.5 / ≥ 80.7 |
+| wanted-tone loss under a −25 dBm blocker at fLO + 81.36 MHz (dB) | ≤ 1 | 0.002 | 0.003 | 0.022 | −0.009 |
+| numerical floor, window A's odd bins 7 to 15, I / Q (dBc) | ≤ −75 | −93.7 / −95.5 | −92.8 / −89.6 | −90.5 / −89.0 | −97.3 / −93.5 |
+| window B's unused bins, I / Q (dBc, printed only) | | −90.9 / −70.5 | −84.5 / −70.6 | −75.5 / −62.8 | −82.7 / −71.7 |
 | supply power, clock circuits included (mW) | ≤ 48 at tt | 26.90 | | | |
-| gain at 300 / 450 MHz LO (dB) | 28 to 34 at tt | 32.21 / 31.22 | | | |
-| TIA phase margin, differential / common mode (°) | ≥ 45 | 66.0 / 80.6 | 67.3 / 78.6 | 64.3 / 82.1 | 64.2 / 81.4 |
-| summing amplifier phase margin, differential / common mode (°) | ≥ 45 | 69.9 / 80.6 | 70.4 / 76.2 | 70.2 / 82.9 | 69.1 / 82.8 |
+| gain at 300 / 450 MHz LO (dB) | 28 to 34 at tt | 32.15 / 31.15 | | | |
+| TIA phase margin, differential / common mode (°) | ≥ 45 | 67.4 / 82.5 | 68.9 / 81.4 | 65.5 / 83.8 | 65.4 / 82.8 |
+| summing amplifier phase margin, differential / common mode (°) | ≥ 45 | 67.0 / 82.5 | 68.0 / 79.3 | 66.8 / 84.6 | 65.6 / 84.1 |
 | divider start-up, good phases at 4 release phases (schematic) | 8 | 8 | 8 | 8 | 8 |
-| output common-mode error after power-up (mV) | ≤ 30 | 8.9 | 9.1 | 7.1 | 8.3 |
+| output common-mode error after power-up (mV) | ≤ 30 | 9.6 | 10.1 | 7.7 | 8.9 |
 | LNTA current at the end of the ramp against its operating point (%) | ≤ 10 | 0.03 | 0.05 | 0.20 | 0.01 |
 | releases without one token, retimer search and 2 ps steps | 0 | 0 | 0 | 0 | 0 |
-| HRR3 / HRR5 at mismatch samples 1, 2, 3, worse of I and Q (dB) | ≥ 50 at tt | 65.7 / 71.2, **49.1** / **48.5**, 58.0 / 57.1 | | | |
-| HRR3 of the model against the transistors at samples 1, 2, 3 (dB) | ≤ 4 at tt | 1.74, 3.58, 3.76 | | | |
+| HRR3 / HRR5 at mismatch samples 1, 2, 3, worse of I and Q (dB) | ≥ 50 at tt | 65.7 / 70.9, **49.0** / **48.6**, 57.9 / 57.1 | | | |
+| HRR3 of the model against the transistors at samples 1, 2, 3 (dB) | ≤ 4 at tt | 1.80, 3.55, 3.93 | | | |
 | measured over predicted edge variance, mean of samples 1 to 3 | 0.49 to 1.69 at tt | 1.53 (0.47, 2.72, 1.41) | | | |
-| HRR3 / HRR5 in 997 of 1000 seeds (model) | ≥ 50 | **47.99** / **47.99** | no edges | no edges | **49.66** / **49.43** |
+| HRR3 / HRR5 in 997 of 1000 seeds (model) | ≥ 50 | **48.10** / **47.93** | no edges | no edges | **49.58** / **49.42** |
 | median over the 1000 seeds, HRR3 / HRR5 (model, printed only) | | 56.1 / 56.4 | | | 57.7 / 57.9 |
-| HRR3 / HRR5 without mismatch (model; project row on HRR3 at tt) | ≥ 55 | 70.9 / 75.6 | no edges | no edges | 74.0 / 75.0 |
-| DSB NF at 433.92 MHz, estimate from block .noise (model) | ≤ 8 | **8.31** | no edges | no edges | 7.41 |
+| HRR3 / HRR5 without mismatch (model; project row on HRR3 at tt) | ≥ 55 | 70.9 / 75.7 | no edges | no edges | 74.0 / 75.0 |
+| DSB NF at 433.92 MHz, estimate from block .noise (model) | ≤ 8 | 7.94 | no edges | no edges | 7.03 |
 | rx_ctrl testbench, failures / unknown outputs | 0 / 0 | 0 / 0 | | | |
 | rx_ctrl flow, setup / hold slack (ns), violations | ≥ 0, ≥ 0, 0 | 28.31 / 0.107, 0 | | | |
 
-The stretch rows of the transistors (HRR of 60 dB without mismatch) are met at every corner. Three figures lie above the ideal 41:29 staircase (78.4 dB for HRR3, 82.9 dB for HRR5) and several bounds reach it: Q HRR3 82.1 dB at tt and 84.7 dB at ff_cold, and I HRR5 84.8 dB at ff_cold (a bound). The staircase's own harmonic residuals are 1.2·10⁻⁴ and 0.7·10⁻⁴ of the fundamental. Untrimmed slot-weight deviations of the same order, from the group B to group A transconductance ratio (1.5001 in `bench/lnta_ac.sp` at every crossed corner) and from the combiner's rppd parasitics, add to them with either sign, and I and Q use different weight sets, so one output can land above the staircase while the other lands below. The whole-receiver solver setting also moves HRR figures by up to 6 dB (Simulation cost below), so figures this far above the limit say only that the rows hold with margin. The LNTA's own roll-off from fLO to 3fLO and 5fLO is under 0.03 dB (`bench/lnta_ac.sp`) and explains none of it.
+The stretch rows of the transistors (HRR of 60 dB without mismatch) are met at every corner. Three figures lie above the ideal 41:29 staircase (78.4 dB for HRR3, 82.9 dB for HRR5) and several bounds reach it: Q HRR3 81.6 dB at tt, 79.7 dB at ss_hot and 85.3 dB at ff_cold, with the Q HRR3 bound at ss_cold and the I HRR5 bound at ff_cold. The staircase's own harmonic residuals are 1.2·10⁻⁴ and 0.7·10⁻⁴ of the fundamental. Untrimmed slot-weight deviations of the same order, from the group B to group A transconductance ratio (1.5001 in `bench/lnta_ac.sp` at every crossed corner) and from the combiner's rppd parasitics, add to them with either sign, and I and Q use different weight sets, so one output can land above the staircase while the other lands below. The whole-receiver solver setting also moves HRR figures by up to 6 dB (Simulation cost below), so figures this far above the limit say only that the rows hold with margin. The LNTA's own roll-off from fLO to 3fLO and 5fLO is under 0.03 dB (`bench/lnta_ac.sp`) and explains none of it.
 
-Mismatch sample 2 misses HRR3 by 0.9 dB and HRR5 by 1.5 dB, and the model's 997th seed misses 50 dB by 2 dB at tt, both for the same cause. The LO edges deviate 1.24 ps rms at tt and 1.11 ps at ss_cold over 20 seeds of the schematic (`make edges`), predicted 1.13 and 1.32 ps from per-device sensitivities, against the 0.5 ps that the 997th seed at 50 dB needs. In the model the ring and LO-driver devices make 97.7 % of the harmonic residual power at tt (`make budget`). The largest terms are the pMOS length mismatch of the flip-flop output inverter, the LO inverter and the slave pass device, because at 0.13 µm the pMOS threshold moves about 4.6 mV per nm and the kit's 2 nm length mismatch does not shrink with area. The model agrees with the transistors on HRR3 within 3.8 dB at the three samples, but the two channel runs with one LO edge delayed do not confirm its edge weights (`doc/edge_weights.md`).
+Mismatch sample 2 misses HRR3 by 1.0 dB and HRR5 by 1.4 dB, and the model's 997th seed misses 50 dB by about 2 dB at tt, both for the same cause. The LO edges deviate 1.24 ps rms at tt and 1.11 ps at ss_cold over 20 seeds of the schematic (`make edges`), predicted 1.13 and 1.32 ps from per-device sensitivities, against the 0.5 ps that the 997th seed at 50 dB needs. In the model the ring and LO-driver devices make 97.7 % of the harmonic residual power at tt (`make budget`). The largest terms are the pMOS length mismatch of the flip-flop output inverter, the LO inverter and the slave pass device, because at 0.13 µm the pMOS threshold moves about 4.6 mV per nm and the kit's 2 nm length mismatch does not shrink with area. The model agrees with the transistors on HRR3 within 3.9 dB at the three samples, but the two channel runs with one LO edge delayed do not confirm its edge weights (`doc/edge_weights.md`).
 
-The model's NF of 8.31 dB at tt misses the 8 dB limit. The TIAs make 34 % of the output noise and the combiner 31 %, against the plan's allowance of 1.3 dB for both, although the combiner units were already halved to 1 kΩ (`doc/failures.md`). The model's conversion gain lies 0.95 dB under the channel run's, which reads its NF high by up to that much.
+The model's NF is 7.94 dB at tt and 7.03 dB at ff_cold, against 8 dB, after the combiner's rppd units were halved twice, from 2 kΩ to 500 Ω (`doc/failures.md`). The TIAs make 37 % of the output noise at tt and the combiner 25 %, against the plan's allowance of 1.3 dB for both. The model's conversion gain lies 0.96 dB under the channel run's, which reads its NF high by up to that much. At ss_hot and ss_cold the model has no edges (below), so the nf row stays open.
 
 At ss_hot and ss_cold the drawn core does not run. Its retimer releases SET and SETB 150 to 300 ps after its clock edge, against a 144 ps half period, and the model's edge deck, which starts the extracted ring from one token with a settled clock receiver, shows that the drawn ring itself switches its stages 120 to 154 ps after the clock edge and misses edges. On the schematic every release of the sweep leaves one token at every corner (sampling points −60, −91, −102 and −46 ps at tt, ss_hot, ss_cold and ff_cold), which is why the whole-receiver benches keep the schematic lo_core.
 
@@ -137,24 +137,24 @@ Every deck runs ngspice on one thread with fixed seeds and saves only the nodes 
 
 The lo_core decks (`signoff/lo_core.toml`) use the same loose tolerances with KLU, and the start-up and overlap decks a 20 ps cap and a smooth master clock without breakpoints. One extracted start-up run at tt then took 47 instead of 153 CPU-seconds with the same good phases, and every figure of the start-up and overlap rows kept its value. The edge deck sets reltol 1e-4 and trtol 7 back and keeps its pulse clock, and gave the same edge figures at tt. The whole-receiver decks keep their pulse clock too: without breakpoints the tt channel run took 800 instead of about 1020 CPU-seconds, but its Q floor rose from −95.7 to −84.4 dBc and Q HRR3 fell by 15 dB (`doc/failures.md`). KLU saved 7 % on the whole receiver and is not used there, because the model's block decks run .noise, which KLU breaks.
 
-`.ci/run` runs the whole receiver with as many jobs as the machine has cores and lo_core with a quarter of that beside it. Minutes a run in the whole CI run of commit d54b3d8, as wall time with ten jobs on eight cores, which overstates CPU time by up to a quarter (the model and agreement commands print their own CPU time):
+`.ci/run` runs the whole receiver with as many jobs as the machine has cores and lo_core with a quarter of that beside it. Minutes a run in the whole CI run of commit 26d3f0a, as wall time with ten jobs on eight cores, which overstates CPU time by up to a quarter (the model and agreement commands print their own CPU time):
 
 | bench | runs | minutes each |
 |---|---|---|
-| channel (387 ns) | 4 corners | 18 to 28.5 |
-| agreement (windows A and B, 273 ns, and the model) | 3 samples | 13.7 to 14.1 CPU |
-| tuning (177 ns, window from 70 ns) | 2 | 7.4 to 8.7 |
-| retime_setup (21 releases of about 4 ns) | 4 | 4.7 |
-| model (block .ac and .noise, unit sensitivities, a settling run and 17 clock periods of the extracted core) | 4 corners | 3.7 to 3.9 CPU at tt and ff_cold, about 5 until the edge check stops it at ss_hot and ss_cold |
-| ctrl_flow (OpenROAD, slow and fast corners) | 1 | 4.5 |
+| channel (387 ns) | 4 corners | 18.4 to 26.3 |
+| agreement (windows A and B, 273 ns, and the model) | 3 samples | 11.8 to 12.2 CPU |
+| tuning (177 ns, window from 70 ns) | 2 | 9.0 to 9.7 |
+| retime_setup (21 releases of about 4 ns) | 4 | 4.1 to 4.4 |
+| model (block .ac and .noise, unit sensitivities, a settling run and 17 clock periods of the extracted core) | 4 corners | 4.3 to 4.5 CPU at tt and ff_cold, up to 5.9 until the edge check stops it at ss_hot and ss_cold |
+| ctrl_flow (OpenROAD, slow and fast corners) | 1 | 3.8 |
 | startup, schematic (10 ns) | 16 | 0.3 |
-| startup, extracted (10 ns) | 16 | 0.8 |
-| edges, extracted (about 11 ns) | 4 | 4.0 |
-| overlap, extracted (27 ns) | 4 | 2.8 |
-| powerup, tia_loop, sum_loop, ctrl_bench | 13 | 1.7 at most |
-| faults (16 start-up runs, the model at tt, the testbench, a layout and LVS) | 4 | 4 minutes of wall time in all |
+| startup, extracted (10 ns) | 16 | 0.9 |
+| edges, extracted (about 11 ns) | 4 | 4.1 |
+| overlap, extracted (27 ns) | 4 | 2.3 |
+| powerup, tia_loop, sum_loop, ctrl_bench | 13 | 1.4 at most |
+| faults (16 start-up runs, the model at tt, the testbench, a layout and LVS) | 4 | 3.9 minutes of wall time in all |
 
-The whole `.ci/run` of commit d54b3d8 took 33.0 wall minutes and 217.1 CPU minutes on 8 cores, against the aim of 30 minutes and 200 CPU minutes, so a 2-core machine would need close to two hours. The whole-receiver benches simulate the lo_core schematic, because the extracted core makes them about six times slower: 12 ns of the tt channel deck took 496 CPU-seconds with an extracted lo_core (a trial version with a larger control band) against 78 with the schematic. A `make ready` run at tt, outside CI and before the combiner units were halved, took 32 CPU minutes, and READY rose at 739 ns.
+The whole `.ci/run` of commit 26d3f0a took 31.8 wall minutes and 206.9 CPU minutes on 8 cores, against the aim of 30 minutes and 200 CPU minutes, so a 2-core machine would need close to two hours. The whole-receiver benches simulate the lo_core schematic, because the extracted core makes them about six times slower: 12 ns of the tt channel deck took 496 CPU-seconds with an extracted lo_core (a trial version with a larger control band) against 78 with the schematic. A `make ready` run at tt, outside CI and before the combiner units were halved, took 32 CPU minutes, and READY rose at 739 ns.
 
 ## Files
 
