@@ -88,11 +88,11 @@ def differential(traces, name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m moulin.channel")
-    parser.add_argument("bench", choices=("channel", "tuning", "agreement"))
+    parser.add_argument("bench", choices=("channel", "tuning"))
     parser.add_argument("folder", type=Path)
     arguments = parser.parse_args(argv)
 
-    windows = {"channel": "abc", "tuning": "b", "agreement": "ab"}[arguments.bench]
+    windows = {"channel": "abc", "tuning": "b"}[arguments.bench]
     try:
         stimulus = Stimulus.from_log(arguments.folder / "run.log", windows)
         traces = read_traces(arguments.folder / f"{arguments.bench}.raw", [name for pair in OUTPUTS.values() for name in pair])
@@ -107,10 +107,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    keys = list(figures["i"])
-    if arguments.bench == "agreement":
-        keys = [key for key in keys if key.startswith(("hrr", "floor", "ring", "skirt"))]
-    for key in keys:
+    for key in figures["i"]:
         for name in OUTPUTS:
             print(f"{key} = {figures[name][key]:.4f}")
             print(f"{name}_{key} = {figures[name][key]:.4f}")

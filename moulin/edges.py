@@ -24,6 +24,13 @@ def crossings(time, value, level, direction):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def crossing_slopes(time, value, level, direction):
+    """Magnitude of the slope at each sample step where value crosses level, rising (+1) or falling (-1)."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    index = np.nonzero(np.diff(np.sign(value - level)) == 2 * direction)[0]
+    return np.abs((value[index + 1] - value[index]) / (time[index + 1] - time[index]))
+
+
 def phase_edges(time, phases, level, start, stop):
     """Rising edges of each phase inside [start, stop), and the falling edges that follow them."""
     edges = []

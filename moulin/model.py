@@ -14,9 +14,9 @@ import numpy as np
 from spicelib import RawRead
 
 from moulin.channel import OUTPUTS, Stimulus, differential, measure_channel
-from moulin.edges import CLOCK, PHASES, THRESHOLD, crossings, edge_delays
+from moulin.edges import CLOCK, PHASES, THRESHOLD, crossing_slopes, crossings, edge_delays
 from moulin.raw import RawError, read_log_values, read_traces
-from moulin.sensitivity import coefficients, sigma
+from moulin.sensitivity import coefficients, sigma, subcircuit
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.tech/ngspice/models")
@@ -208,9 +208,7 @@ def threshold_slopes(traces):
     for direction in (+1, -1):
         values = []
         for name in PHASES:
-            value = traces[name]
-            index = np.nonzero(np.diff(np.sign(value - THRESHOLD)) == 2 * direction)[0]
-            values.extend(np.abs((value[index + 1] - value[index]) / (time[index + 1] - time[index])))
+            values.extend(crossing_slopes(time, traces[name], THRESHOLD, direction))
         if not values:
             raise ModelError("no LO edge crosses the switch threshold")
         slopes.append(float(np.mean(values)))
@@ -228,11 +226,10 @@ def read_edges(folder, raw="edges.raw", names=("tclk", "tstart", "vsupply")):
 
 def rppd_sigma(width, length, models=MODELS):
     """Relative sigma of one rppd resistor from the kit's sheet, width and length mismatch coefficients."""
-    text = (models / "resistors_mod_mismatch.lib").read_text()
-    block = re.search(r"^\.subckt rppd .*?^\.ends", text, re.M | re.S)
+    block = subcircuit((models / "resistors_mod_mismatch.lib").read_text(), "rppd", "resistors_mod_mismatch.lib")
     found = {}
     for name in ("smm_rsh", "smm_w", "smm_l"):
-        match = block and re.search(rf"^\+\s*{name}\s*=\s*([\d.eE+-]+)", block[0], re.M)
+        match = re.search(rf"^\+\s*{name}\s*=\s*([\d.eE+-]+)", block, re.M)
         if not match:
             raise ModelError(f"resistors_mod_mismatch.lib: no rppd {name}")
         found[name] = float(match[1])
@@ -242,9 +239,8 @@ def rppd_sigma(width, length, models=MODELS):
 
 
 def device_size(netlist, cell, device):
-    text = Path(netlist).read_text().lower()
-    block = re.search(rf"^\.subckt {cell} .*?^\.ends", text, re.M | re.S)
-    match = block and re.search(rf"^{device}\s.*?\bw=([\d.]+)u\s+l=([\d.]+)u", block[0], re.M)
+    block = subcircuit(Path(netlist).read_text().lower(), cell, netlist)
+    match = re.search(rf"^{device}\s.*?\bw=([\d.]+)u\s+l=([\d.]+)u", block, re.M)
     if not match:
         raise ModelError(f"{netlist}: no device {device} in {cell}")
     return float(match[1]) * 1e-6, float(match[2]) * 1e-6
@@ -320,11 +316,8 @@ UNITS = {
 
 
 def mos_devices(netlist, cell):
-    text = Path(netlist).read_text().lower()
-    block = re.search(rf"^\.subckt {cell} .*?^\.ends", text, re.M | re.S)
-    if not block:
-        raise ModelError(f"{netlist}: no subcircuit {cell}")
-    return re.findall(r"^(x\w+)\s.*\bsg13_lv_(nmos|pmos)\b", block[0], re.M)
+    block = subcircuit(Path(netlist).read_text().lower(), cell, netlist)
+    return re.findall(r"^(x\w+)\s.*\bsg13_lv_(nmos|pmos)\b", block, re.M)
 
 
 def unit_deck(bench, header, netlist, instance, measure, devices):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from moulin.edges import CLOCK, PHASES, THRESHOLD, edge_delays
+from moulin.edges import CLOCK, PHASES, THRESHOLD, crossing_slopes, edge_delays
 from moulin.raw import RawError, read_log_values, read_traces
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,15 +20,20 @@ STAGES = range(1, 8)
 STEPS = {"delvto": 0.01, "l": 10e-9, "factuo": 0.05}
 
 
+def subcircuit(text, cell, source):
+    """The lines of subcircuit cell in a netlist's text, from .subckt to .ends."""
+    block = re.search(rf"^\.subckt {cell} .*?^\.ends", text, re.M | re.S)
+    if not block:
+        raise ValueError(f"{source}: no subcircuit {cell}")
+    return block[0]
+
+
 def phase_devices(netlist):
     """(cell, device, kind) of every sg13_lv MOS in the cells of one phase."""
     text = Path(netlist).read_text().lower()
     devices = []
     for cell in CELLS:
-        block = re.search(rf"^\.subckt {cell} .*?^\.ends", text, re.M | re.S)
-        if not block:
-            raise ValueError(f"{netlist}: no subcircuit {cell}")
-        for name, kind in re.findall(r"^(x\w+)\s.*\bsg13_lv_(nmos|pmos)\b", block[0], re.M):
+        for name, kind in re.findall(r"^(x\w+)\s.*\bsg13_lv_(nmos|pmos)\b", subcircuit(text, cell, netlist), re.M):
             devices.append((cell, name, kind))
     return devices
 
@@ -147,9 +152,8 @@ def predict(parts, kit):
 
 def switch_term(folder, netlist, kit):
     """Commutation shift from the threshold mismatch of a group of two switch units, against the lo slope."""
-    text = Path(netlist).read_text().lower()
-    block = re.search(r"^\.subckt switch_phase .*?^\.ends", text, re.M | re.S)
-    unit = block and re.search(r"^x\w+\s.*\bsg13_lv_nmos\s+w=([\d.]+)u\s+l=([\d.]+)u", block[0], re.M)
+    block = subcircuit(Path(netlist).read_text().lower(), "switch_phase", netlist)
+    unit = re.search(r"^x\w+\s.*\bsg13_lv_nmos\s+w=([\d.]+)u\s+l=([\d.]+)u", block, re.M)
     if not unit:
         raise ValueError(f"{netlist}: no switch unit in switch_phase")
     spread = sigma(kit["nmos", "delvto"], "delvto", float(unit[1]) * 1e-6, float(unit[2]) * 1e-6, 1) / np.sqrt(2)
@@ -157,8 +161,7 @@ def switch_term(folder, netlist, kit):
     time, value = traces["time"], traces[PHASES[1]]
     slopes = []
     for direction in (+1, -1):
-        index = np.nonzero(np.diff(np.sign(value - THRESHOLD)) == 2 * direction)[0]
-        slopes.append(np.mean(np.abs((value[index + 1] - value[index]) / (time[index + 1] - time[index]))))
+        slopes.append(np.mean(crossing_slopes(time, value, THRESHOLD, direction)))
     for name, slope in zip(("rise", "fall"), slopes):
         print(f"lo {name} slope at the switch threshold {slope * 1e-9:.1f} mV/ps, a two-unit group shifts {spread / slope * 1e12:.3f} ps")
 

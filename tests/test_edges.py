@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from moulin.edges import crossings, duty, edge_errors, good_phases, main, phase_edges, rejection_db, skew, stage_lines
+from moulin.edges import crossing_slopes, crossings, duty, edge_errors, good_phases, main, phase_edges, rejection_db, skew, stage_lines
 
 STEP = 288.07e-12
 PERIOD = 8 * STEP
@@ -182,3 +182,13 @@ def test_garbled_mismatch_library_fails(tmp_path):
         coefficients(tmp_path)
     with pytest.raises(OSError):
         coefficients(tmp_path / "nokit")
+
+
+def test_crossing_slopes_of_a_triangle():
+    time = np.linspace(0, 4e-9, 401)
+    value = np.where(time < 2e-9, time * 0.6e9, (4e-9 - time) * 0.6e9)
+    rising = crossing_slopes(time, value, 0.75 * 0.6 * 2, +1)
+    falling = crossing_slopes(time, value, 0.75 * 0.6 * 2, -1)
+    assert rising == pytest.approx([0.6e9])
+    assert falling == pytest.approx([0.6e9])
+    assert crossing_slopes(time, value, 2.0, +1).size == 0
