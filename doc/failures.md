@@ -74,4 +74,5 @@ Each entry is a failure met while designing a block or a bench, its cause and th
 - **Retimer sweep missed the slow corners' sampling point.** The sweep took its reference clock edge at 0.9 ns, before the AC-coupled clock chain had started at ss_hot and ss_cold (one early edge at 0.33 ns, then a clean clock only from 1.3 ns), so every release across a whole clock period landed on the same later edge. The reference edge is now taken after 1.5 ns, and the sampling point is found by bisection over one clock period at each corner before the 2 ps steps cross it.
 - **Vectors lost between runs.** Every `tran` in a control section opens a new plot, and the vectors of the last one are no longer found. State carried across runs (sweeps, bisection) is kept in `set` variables.
 - **Stimulus values not printed.** `.meas ... param='flo'` fails in ngspice, so the stimulus values are handed to the measurement code through `.csparam` and printed from the control section.
+- **Open: whole-receiver runs at a mismatch sample do not repeat.** Two whole CI runs with identical decks, mismatch draws and .ac path gains gave sample 1 of the agreement bench 28459 and 28575 time points and an HRR3 of 65.66 / 68.37 against 67.73 / 66.47 dB (I / Q), so model_agreement read 1.80 and then 4.05 dB against 4 dB. The nominal channel deck repeated to the last digit. The cause is not found, and model_agreement stands in the pending list.
 - **Smooth master clock in the whole receiver.** A tanh-shaped source with edges of 42 ps from 10 to 90 % (the pulse sources have 40 ps) in their place leaves the solver no breakpoints and cut the tt channel run from about 1020 to 800 CPU-seconds. The time steps then fall at a different phase of every clock edge, so the step error no longer repeats with the clock: Q's window-A floor rose from −95.7 to −84.4 dBc and Q HRR3 fell from 79.7 to 64.4 dB. The whole-receiver decks keep pulse sources. The lo_core start-up and overlap decks, which only count phases and toggles, use the smooth source.
