@@ -65,7 +65,7 @@ The figures below come from one whole `.ci/run` of commit 26d3f0a on a clean clo
 
 The stretch rows of the transistors (HRR of 60 dB without mismatch) are met at every corner. Three figures lie above the ideal 41:29 staircase (78.4 dB for HRR3, 82.9 dB for HRR5) and several bounds reach it: Q HRR3 81.6 dB at tt, 79.7 dB at ss_hot and 85.3 dB at ff_cold, with the Q HRR3 bound at ss_cold and the I HRR5 bound at ff_cold. The staircase's own harmonic residuals are 1.2·10⁻⁴ and 0.7·10⁻⁴ of the fundamental. Untrimmed slot-weight deviations of the same order, from the group B to group A transconductance ratio (1.5001 in `bench/lnta_ac.sp` at every crossed corner) and from the combiner's rppd parasitics, add to them with either sign, and I and Q use different weight sets, so one output can land above the staircase while the other lands below. The whole-receiver solver setting also moves HRR figures by up to 6 dB (Simulation cost below), so figures this far above the limit say only that the rows hold with margin. The LNTA's own roll-off from fLO to 3fLO and 5fLO is under 0.03 dB (`bench/lnta_ac.sp`) and explains none of it.
 
-Mismatch sample 2 misses HRR3 by 1.0 dB and HRR5 by 1.4 dB, and the model's 997th seed misses 50 dB by about 2 dB at tt, both for the same cause. The LO edges deviate 1.24 ps rms at tt and 1.11 ps at ss_cold over 20 seeds of the schematic (`make edges`), predicted 1.13 and 1.32 ps from per-device sensitivities, against the 0.5 ps that the 997th seed at 50 dB needs. In the model the ring and LO-driver devices make 97.7 % of the harmonic residual power at tt (`make budget`). The largest terms are the pMOS length mismatch of the flip-flop output inverter, the LO inverter and the slave pass device, because at 0.13 µm the pMOS threshold moves about 4.6 mV per nm and the kit's 2 nm length mismatch does not shrink with area. The model agrees with the transistors on HRR3 within 3.9 dB at the three samples, but the two channel runs with one LO edge delayed do not confirm its edge weights (`doc/edge_weights.md`).
+Mismatch sample 2 misses HRR3 by 1.0 dB and HRR5 by 1.4 dB, and the model's 997th seed misses 50 dB by about 2 dB at tt, both for the same cause. The LO edges deviate 1.24 ps rms at tt and 1.11 ps at ss_cold over 20 seeds of the schematic (`make edges`), predicted 1.13 and 1.32 ps from per-device sensitivities, against the 0.5 ps that the 997th seed at 50 dB needs. In the model the ring and LO-driver devices make 97.7 % of the harmonic residual power at tt (`make budget`). The largest terms are the pMOS length mismatch of the flip-flop output inverter, the LO inverter and the slave pass device, because at 0.13 µm the pMOS threshold moves about 4.6 mV per nm and the kit's 2 nm length mismatch does not shrink with area. The model agreed with the transistors on HRR3 within 3.9 dB at the three samples in that run, but a second whole CI run of identical decks (commit b1ee796) read 4.05 dB at sample 1, because the whole-receiver run at a mismatch sample does not repeat exactly (`doc/failures.md`), so model_agreement stands in `signoff/pending`, but the two channel runs with one LO edge delayed do not confirm its edge weights (`doc/edge_weights.md`).
 
 The model's NF is 7.94 dB at tt and 7.03 dB at ff_cold, against 8 dB, after the combiner's rppd units were halved twice, from 2 kΩ to 500 Ω (`doc/failures.md`). The TIAs make 37 % of the output noise at tt and the combiner 25 %, against the plan's allowance of 1.3 dB for both. The model's conversion gain lies 0.96 dB under the channel run's, which reads its NF high by up to that much. At ss_hot and ss_cold the model has no edges (below), so the nf row stays open.
 
