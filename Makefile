@@ -6,10 +6,11 @@ PDK_ROOT ?= /opt/pdk
 CROSSED := lnta_ac bias_op startup tia_loop sum_loop powerup
 
 # mismatch filters the sign-off output, which must not hide a failed run
+comma := ,
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all rtl ctrl-bench flow ready python typical corners mismatch edges sensitivities edge-weights crossed nodeset layout extract budget datasheet test signoff clean
+.PHONY: all rtl ctrl-bench flow ready python typical corners mismatch edges edge-weights crossed nodeset layout extract budget datasheet test signoff clean
 
 all: rtl python
 
@@ -47,12 +48,15 @@ mismatch: rtl python layout
 	@case "$(HARM)" in 3|5) ;; *) echo "HARM must be 3 or 5"; exit 1;; esac
 	$(SIGNOFF) sim $(CONFIG) agreement --corner tt --out build/mismatch | grep -E "hrr$(HARM)_db|sample|SIGNOFF|error" 
 
-edges: python layout
-	$(SIGNOFF) sim signoff/lo_core.toml edges --corner tt --samples 20 $(if $(JOBS),-j $(JOBS)) --out build/edges/tt
-	$(SIGNOFF) sim signoff/lo_core.toml edges --corner ss_cold --samples 20 $(if $(JOBS),-j $(JOBS)) --out build/edges/ss_cold
-	$(SIGNOFF) sim bench/sensitivity.toml sensitivity --corner tt,ss_cold -j 1 --out build/edges/sensitivity
-	$(PYTHON) -m moulin.edges pool build/edges/tt build/edges/ss_cold
-	@grep -h "predicted_rms_ps" build/edges/sensitivity/spec/sensitivity/*/command.log
+# random edge error of the drawn core over 20 seeds against its nominal run, and the predicted sigma,
+# at the three corners; the record is committed, and the model scales its edge draws up to it
+EDGE_CORNERS := tt ss_hot ss_cold
+edges: python extract
+	@for corner in $(EDGE_CORNERS); do \
+		$(SIGNOFF) sim signoff/lo_core.toml edges --corner $$corner $(if $(JOBS),-j $(JOBS)) --out build/edges/$$corner/nominal && \
+		$(SIGNOFF) sim signoff/lo_core.toml edges --corner $$corner --samples 20 $(if $(JOBS),-j $(JOBS)) --out build/edges/$$corner/seeds || exit 1; done
+	$(SIGNOFF) sim bench/sensitivity.toml sensitivity --corner $(subst $(eval) ,$(comma),$(EDGE_CORNERS)) $(if $(JOBS),-j $(JOBS)) --out build/edges/sensitivity
+	$(PYTHON) -m moulin.edges record moulin/edge_sampled.csv build/edges $(EDGE_CORNERS)
 
 # preset-state operating point of the whole receiver, remade whenever a block changes
 nodeset: rtl python layout
@@ -82,11 +86,6 @@ budget: python layout
 	rm -rf build/budget
 	-$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/budget
 	$(PYTHON) -m moulin.model budget build/budget/spec/model/tt/model.json
-
-# per-device edge sensitivities at every corner, committed as the model's table
-sensitivities: python
-	$(SIGNOFF) sim bench/sensitivity.toml sensitivity --corner tt,ss_hot,ss_cold,ff_cold -j 1 --out build/sensitivities
-	$(PYTHON) -m moulin.model table moulin/edge_sensitivities.csv $(foreach corner,tt ss_hot ss_cold ff_cold,build/sensitivities/spec/sensitivity/$(corner))
 
 # two channel runs at tt with one LO net loaded, against the model, outside the sign-off
 edge-weights: rtl python

@@ -86,6 +86,8 @@ if hold > 0
   tran 20p $&tsettle $&tkeep 20p
   write settle.raw
 else
+  * edge times need the tight tolerances, whatever the configuration gives
+  option reltol=1e-4 trtol=7
   tran 1p $&tstop 0 2p
   write edges.raw v(xcore.clk) v(xcore.lo0) v(xcore.lo1) v(xcore.lo2) v(xcore.lo3) v(xcore.lo4) v(xcore.lo5) v(xcore.lo6) v(xcore.lo7)
   print tclk tstart tstop vsupply

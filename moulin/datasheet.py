@@ -16,7 +16,7 @@ CONFIGS = ("moulin_rx", "lo_core")
 HEADER = ["row", "where", "value", "unit", "netlist"]
 SOURCES = {"schematic": "schematic", "layout": "extracted layout", "configured": "extracted layout", "model": "model"}
 MODEL_KEYS = ("hrr3_997_db", "hrr5_997_db", "hrr3_median_db", "hrr5_median_db", "nf_db", "hrr3_nominal_db",
-              "hrr5_nominal_db", "seeds", "error_budget", "noise_budget")
+              "hrr5_nominal_db", "edge_sigma_ps", "edge_sigma_merged_ps", "edge_scale", "seeds", "error_budget", "noise_budget")
 SEED_KEYS = ("hrr3_db", "hrr5_db")
 TUNING_MHZ = (300.0, 433.92, 450.0)
 
@@ -683,11 +683,22 @@ def generate(root, build, out):
             "",
             "![noise budget](noise_budget.png)",
             "",
-            "| corner | HRR3 997th seed (dB) | HRR5 997th seed (dB) | HRR3 median (dB) | HRR5 median (dB) | NF (dB) |",
-            "|---|---|---|---|---|---|",
+            "The kit draws its 2 nm length mismatch once per device instance, whatever the width. Magic's "
+            "extraction gives every gate finger of the drawn lo_core its own instance, so a device of n fingers "
+            "averages its length draw over n, while its threshold and mobility draws follow the area law either "
+            "way. The model draws the drawn core so, from per-device edge sensitivities that the model bench "
+            "makes at its corner on the extracted netlist, and scales them up where the recorded edge bench "
+            "(`make edges`, `moulin/edge_sampled.csv`) sampled a larger spread. The last column gives the "
+            "edge sigma with one draw per set of parallel fingers, which a flow that merges fingers, or the "
+            "schematic, would give.",
+            "",
+            "| corner | HRR3 997th seed (dB) | HRR5 997th seed (dB) | HRR3 median (dB) | HRR5 median (dB) | NF (dB) "
+            "| edge sigma, drawn core (ps) | scale on it | edge sigma, one draw per device (ps) |",
+            "|---|---|---|---|---|---|---|---|---|",
             *[f"| {corner} | {model['hrr3_997_db']:.1f} | {model['hrr5_997_db']:.1f} | {model['hrr3_median_db']:.1f} "
-              f"| {model['hrr5_median_db']:.1f} | {model['nf_db']:.2f} |" if "error" not in model else
-              f"| {corner} | no figure: the model bench stopped ({model['error']}) | | | | |"
+              f"| {model['hrr5_median_db']:.1f} | {model['nf_db']:.2f} | {model['edge_sigma_ps']:.3f} | {model['edge_scale']:.2f} "
+              f"| {model['edge_sigma_merged_ps']:.3f} |" if "error" not in model else
+              f"| {corner} | no figure: the model bench stopped ({model['error']}) | | | | | | | |"
               for corner, model in models.items()],
             "",
         ]

@@ -16,13 +16,14 @@ from spicelib import RawRead
 from moulin.channel import OUTPUTS, Stimulus, differential, measure_channel
 from moulin.edges import CLOCK, PHASES, THRESHOLD, crossing_slopes, crossings, edge_delays
 from moulin.raw import RawError, read_log_values, read_traces
+from moulin import sensitivity
 from moulin.sensitivity import coefficients, sigma, subcircuit
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.tech/ngspice/models")
 EXTRACTED = ROOT / "build/extracted/lo_core.spice"
 LAYOUT = ROOT / "build/layout/lo_core.gds"
-TABLE = ROOT / "moulin/edge_sensitivities.csv"
+SAMPLED = ROOT / "moulin/edge_sampled.csv"
 
 HARMONICS = (1, 3, 5, 7, 9)
 BOLTZMANN = 1.380649e-23
@@ -239,42 +240,40 @@ def rppd_sigma(width, length, models=MODELS):
 
 
 def device_size(netlist, cell, device):
+    """Width, length and finger count of a device in a schematic cell."""
     block = subcircuit(Path(netlist).read_text().lower(), cell, netlist)
-    match = re.search(rf"^{device}\s.*?\bw=([\d.]+)u\s+l=([\d.]+)u", block, re.M)
+    match = re.search(rf"^{device}\s.*?\bw=([\d.]+)u\s+l=([\d.]+)u(?:\s+ng=(\d+))?", block, re.M)
     if not match:
         raise ModelError(f"{netlist}: no device {device} in {cell}")
-    return float(match[1]) * 1e-6, float(match[2]) * 1e-6
+    return float(match[1]) * 1e-6, float(match[2]) * 1e-6, int(match[3] or 1)
 
 
-def read_table(path=TABLE):
-    """Per-device edge sensitivities by corner, each row (rise slope, fall slope, sigma)."""
-    rows = {}
+def read_sampled(path=SAMPLED):
+    """Sampled and predicted edge sigma by corner, from the last recorded `make edges`."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
         raise ModelError(f"{path}: {error}") from None
     if not lines or not lines[0].startswith("#"):
         raise ModelError(f"{path}: no generator line")
+    found = {}
     for row in csv.DictReader(line for line in lines[1:] if line.strip()):
         try:
-            rows.setdefault(row["corner"], []).append((float(row["rise_slope"]), float(row["fall_slope"]), float(row["sigma"])))
+            found[row["corner"]] = (float(row["sampled_ps"]), float(row["predicted_ps"]))
         except (KeyError, TypeError, ValueError):
             raise ModelError(f"{path}: unparsed row {row}") from None
-    if not rows:
+    if not found:
         raise ModelError(f"{path}: no rows")
-    return {corner: np.array(value) for corner, value in rows.items()}
+    return found
 
 
-def table_rows(table, corner):
-    if corner not in table:
-        raise ModelError(f"the edge sensitivity table has no rows at {corner} (make sensitivities)")
-    return table[corner]
+def edge_scale(sampled, corner):
+    """Factor on the predicted edge spread where the recorded sample spread exceeds it, never under one.
 
-
-def predicted_sigma(rows):
-    """Rms edge error that the sensitivities predict, less the common offsets as the sampled errors are."""
-    variance = np.sum((rows[:, :2] * rows[:, 2:3]) ** 2, axis=0)
-    return float(np.sqrt(np.mean(variance) * 7 / 8))
+    A corner without a record takes the largest factor recorded at the others.
+    """
+    ratios = {name: sampled_ps / predicted_ps for name, (sampled_ps, predicted_ps) in sampled.items()}
+    return max(1.0, ratios.get(corner, max(ratios.values())))
 
 
 @dataclass
@@ -286,21 +285,25 @@ class Spreads:
     combiner: dict
 
 
-def spreads(rows, netlist, lnta_terms, tia_terms, models=MODELS):
+def spreads(terms, scale, switch_length, netlist, lnta_terms, tia_terms, models=MODELS):
     """Every mismatch term that the draws carry, each as the response to one standard normal draw.
 
-    Switch threshold: a group of n units per side, true and inverted averaged, against the LO slope.
+    Ring and LO driver devices: the per-device edge terms, the length drawn per finger as the drawn
+    core draws it, times scale. Switch threshold: a group of n units per side, true and inverted
+    averaged, against the LO slope, with each unit's length drawn per finger through switch_length
+    (the threshold shift per metre of length).
     LNTA unit and TIA: the perturbed devices of one unit (lnta_terms, tia_terms), the TIA's two
     feedback resistors added. The LNTA unit's terms are doubled from group A's response, which
     holds two units. Combiner: a string of rppd units on each side, averaged over the two sides.
     """
     kit = coefficients(models)
-    width, length = device_size(netlist, "switch_phase", "xap1")
-    unit = sigma(kit["nmos", "delvto"], "delvto", width, length, 1)
-    switch = np.array([unit / np.sqrt(2 * count) for count in GROUP_UNITS])
-    feedback = rppd_sigma(*device_size(netlist, "tia", "xrfp"), models) / np.sqrt(2)
+    width, length, count = device_size(netlist, "switch_phase", "xap1")
+    unit = np.hypot(sigma(kit["nmos", "delvto"], "delvto", width, length, 1), switch_length * kit["nmos", "dl"] / np.sqrt(count))
+    switch = np.array([unit / np.sqrt(2 * units) for units in GROUP_UNITS])
+    rows = np.array([[term.slope[0], term.slope[1], term.spread * scale] for term in terms])
+    feedback = rppd_sigma(*device_size(netlist, "tia", "xrfp")[:2], models) / np.sqrt(2)
     tia = np.append(np.asarray(tia_terms, dtype=complex), feedback)
-    string_unit = rppd_sigma(*device_size(netlist, "combiner", "xrit0p_1"), models)
+    string_unit = rppd_sigma(*device_size(netlist, "combiner", "xrit0p_1")[:2], models)
     combiner = {weight: string_unit / np.sqrt(units) / np.sqrt(2) for weight, units in STRING_UNITS.items()}
     return Spreads(rows, switch, 2 * np.asarray(lnta_terms, dtype=complex), tia, combiner)
 
@@ -504,14 +507,14 @@ def check_extracted(extracted=EXTRACTED, layout=LAYOUT):
 
 
 def run_blocks(folder, header, netlist, corner, temperature):
-    """Every block deck of the model at the corner, then the block data."""
+    """Every block deck of the model at the corner, then the block data and the edge terms."""
     check_extracted()
     simulate(folder / "bias", "bias", compose("bias_op.sp", header, netlist))
     simulate(folder / "lnta", "lnta", compose("lnta_ac.sp", header, netlist))
     simulate(folder / "tia", "tia", compose("tia_ac.sp", header, netlist))
     simulate(folder / "combiner", "combiner", compose("combiner_ac.sp", header, netlist))
-    run_edges(folder, header, netlist)
-    return load_blocks(folder, temperature)
+    terms = run_edges(folder, header, netlist, schematic=netlist)
+    return load_blocks(folder, temperature), terms
 
 
 RING_NODE = re.compile(r"^xcore\.(q[0-7]|xstage[0-7]_[abc])$")
@@ -580,8 +583,12 @@ def settled_state(path):
     return float(time[index]), state
 
 
-def run_edges(folder, header, netlist):
-    """The extracted core's edges: the preset state with the clock receiver settled, then the running ring started from it."""
+def run_edges(folder, header, netlist, schematic=None):
+    """The extracted core's edges: the preset state with the clock receiver settled, then the running ring started from it.
+
+    With the schematic named, the running deck then moves each device of the phase cells, all its
+    extracted fingers together, and returns the per-device edge terms.
+    """
     preset = folder / "edges_preset"
     preset.mkdir(parents=True, exist_ok=True)
     (preset / "edges_start.inc").write_text("")
@@ -591,10 +598,58 @@ def run_edges(folder, header, netlist):
     running = folder / "edges"
     running.mkdir(parents=True, exist_ok=True)
     (running / "edges_start.inc").write_text("\n".join(start_lines(voltages)) + "\n")
-    simulate(running, "edges", compose("model_edges.sp", header, netlist, first=[EXTRACTED], replace_text=[(".param tshift=0", f".param tshift={shift:.12e}")]))
+    deck = compose("model_edges.sp", header, netlist, first=[EXTRACTED], replace_text=[(".param tshift=0", f".param tshift={shift:.12e}")])
+    runs = []
+    if schematic:
+        runs = sensitivity.plan(sensitivity.fingers(schematic, EXTRACTED))
+        # one ring period from the third clock edge is all that the slopes need. every tran opens a
+        # new plot, so the stop time is kept as a variable
+        lines = ["let tsense = 3*tclk", "print tsense", "let tshort = tsense + 9.5*tclk", 'set tshort = "$&tshort"']
+        lines += sensitivity.control_lines(runs, "xcore", " ".join([CLOCK] + PHASES), "1p $tshort 0 2p")
+        deck = deck.replace(".endc", "\n".join(lines) + "\n.endc", 1)
+    simulate(running, "edges", deck)
     # ngspice keeps the first definition, so the extracted core must be the one it reports keeping
     if not re.search(r"(?i)redefinition of \.subckt lo_core", (running / "run.err").read_text(errors="replace")):
         raise ModelError(f"{running}/run.err: no sign that the extracted lo_core replaced the schematic")
+    if not schematic:
+        return []
+    values = read_log_values(running / "run.log", ["tsense", "vsupply"])
+    return sensitivity.terms(running, runs, values["tsense"], values["vsupply"], coefficients())
+
+
+SWITCH_DECK = """* switch threshold against length
+.include {header}
+vgate gate 0 {threshold}
+vsource source 0 0.3
+vdrain drain 0 0.32
+xswitch drain gate source 0 sg13_lv_nmos w={width} l={length}
+.control
+set num_threads=1
+op
+let current_0 = i(vdrain)
+let value = @n.xswitch.nsg13_lv_nmos[delvto]
+alter @n.xswitch.nsg13_lv_nmos[delvto] = $&value + 0.01
+op
+let current_1 = i(vdrain)
+alter @n.xswitch.nsg13_lv_nmos[delvto] = $&value
+let value = @n.xswitch.nsg13_lv_nmos[l]
+alter @n.xswitch.nsg13_lv_nmos[l] = $&value + 10e-9
+op
+let current_2 = i(vdrain)
+let switch_volts_per_metre = 0.01 * (current_2 - current_0) / (current_1 - current_0) / 10e-9
+print switch_volts_per_metre
+.endc
+.end
+"""
+
+
+def switch_length(folder, header, netlist):
+    """Threshold shift of one switch finger per metre of length, from its current at the switch threshold
+    with a small drain-source voltage, against the current shift of a known threshold step."""
+    width, length, count = device_size(netlist, "switch_phase", "xap1")
+    deck = SWITCH_DECK.format(header=header, threshold=THRESHOLD, width=f"{width / count * 1e6:.4g}u", length=f"{length * 1e6:.4g}u")
+    simulate(folder / "switch", "switch length", deck)
+    return read_log_values(folder / "switch/run.log", ["switch_volts_per_metre"])["switch_volts_per_metre"]
 
 
 def load_blocks(folder, temperature):
@@ -632,7 +687,6 @@ def budget_figures(blocks, spread):
     for order in (3, 5):
         figures[f"hrr{order}_nominal_db"] = float(worst_rejection(blocks.groups, paths, blocks.starts(), blocks.period, order))
     figures["gain_db"] = float(gain)
-    figures["edge_sigma_ps"] = predicted_sigma(spread.edge_rows) * 1e12
     return figures, seeds, noise_shares
 
 
@@ -640,12 +694,17 @@ def command_model(arguments):
     header, netlist, folder = environment()
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
-    blocks = run_blocks(folder, header, netlist, corner, temperature)
-    rows = table_rows(read_table(), corner)
+    blocks, terms = run_blocks(folder, header, netlist, corner, temperature)
+    for line in sensitivity.report(terms):
+        print(line)
+    sensitivity.write_table(terms, folder / "sensitivity.csv")
+    predicted = sensitivity.predicted(terms)
+    scale = edge_scale(read_sampled(), corner)
     lnta_terms = unit_sensitivities(folder / "lnta_unit", header, netlist, "lnta")
     tia_terms = unit_sensitivities(folder / "tia_unit", header, netlist, "tia")
-    spread = spreads(rows, netlist, lnta_terms, tia_terms)
+    spread = spreads(terms, scale, switch_length(folder, header, netlist), netlist, lnta_terms, tia_terms)
     figures, seeds, noise_shares = budget_figures(blocks, spread)
+    figures.update(edge_sigma_ps=predicted * 1e12, edge_sigma_merged_ps=sensitivity.predicted(terms, merged=True) * 1e12, edge_scale=scale)
     errors = error_budget(blocks, spread)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
@@ -720,7 +779,12 @@ def command_agreement(arguments):
     places other time points around the edges, so no second deck is used for them.
     """
     header, netlist, folder = environment()
-    rows = table_rows(read_table(), os.environ.get("SIGNOFF_CORNER", "tt"))
+
+    # the whole receiver simulates the lo_core schematic, which draws once per device, so its predicted
+    # sigma takes the merged spreads of the drawn core's per-device terms
+    nominal = nominal_header(header, folder / "nominal_header.spice")
+    check_extracted()
+    predicted = sensitivity.predicted(run_edges(folder / "sensitivity", nominal, netlist, schematic=netlist), merged=True)
 
     # seed's own lnta and path gains, both from decks in the top cell's instance order
     simulate(folder / "lnta", "lnta", compose("lnta_ac.sp", header, netlist))
@@ -730,7 +794,6 @@ def command_agreement(arguments):
 
     # in the preset state the LNTA loads three of the four TIAs through the phase-0 switches, so the
     # seed's path gains are taken against the same deck without mismatch and applied to the block paths
-    nominal = nominal_header(header, folder / "nominal_header.spice")
     simulate(folder / "paths_nominal", "receiver paths without mismatch", receiver_deck("agreement_ac.sp", nominal, netlist))
     nominal_paths = read_receiver_paths(folder / "paths_nominal/run.log")
     simulate(folder / "tia", "tia", compose("tia_ac.sp", nominal, netlist))
@@ -757,7 +820,6 @@ def command_agreement(arguments):
     model = {name: {order: float(rejection(groups, paths[name], starts, 8 * step, order)) for order in (3, 5)} for name in COMBINER}
 
     errors = np.concatenate([rise - rise.mean(), fall - fall.mean()])
-    predicted = predicted_sigma(rows)
     measured = float(np.sqrt(np.mean(errors**2)))
     figures = {
         "hrr3_db": min(channel[name]["hrr3_db"] for name in OUTPUTS),
@@ -850,18 +912,17 @@ def command_budget(arguments):
     return 0
 
 
-def command_table(arguments):
-    """The committed edge sensitivity table, from the sensitivity bench's folders, one a corner."""
-    lines = [f"# generated by python3 -m moulin.model table from bench/sensitivity.toml; remade by make sensitivities",
-             "corner,cell,device,parameter,rise_slope,fall_slope,sigma"]
-    for folder in arguments.folders:
-        path = Path(folder) / "sensitivity.csv"
-        rows = list(csv.DictReader(path.read_text().splitlines()))
-        if not rows:
-            raise ModelError(f"{path}: no rows")
-        lines += [f"{Path(folder).name},{row['cell']},{row['device']},{row['parameter']},{row['rise_slope']},{row['fall_slope']},{row['sigma']}"
-                  for row in rows]
-    Path(arguments.output).write_text("\n".join(lines) + "\n")
+def command_sensitivity(arguments):
+    """The drawn core's per-device edge terms at the corner, and the sigma that they predict."""
+    header, netlist, folder = environment()
+    check_extracted()
+    terms = run_edges(folder, header, netlist, schematic=netlist)
+    for line in sensitivity.report(terms):
+        print(line)
+    sensitivity.write_table(terms, folder / "sensitivity.csv")
+    print(f"predicted_rms_ps = {sensitivity.predicted(terms) * 1e12:.4f}")
+    print(f"predicted_merged_ps = {sensitivity.predicted(terms, merged=True) * 1e12:.4f}")
+    print(f"sensitivity: {cpu_minutes():.2f} CPU minutes")
     return 0
 
 
@@ -873,11 +934,9 @@ def main(argv=None):
     commands.add_parser("edge-weights")
     budget = commands.add_parser("budget")
     budget.add_argument("report")
-    table = commands.add_parser("table")
-    table.add_argument("output")
-    table.add_argument("folders", nargs="+")
+    commands.add_parser("sensitivity")
     arguments = parser.parse_args(argv)
-    run = {"model": command_model, "agreement": command_agreement, "budget": command_budget, "table": command_table,
+    run = {"model": command_model, "agreement": command_agreement, "budget": command_budget, "sensitivity": command_sensitivity,
            "edge-weights": command_edge_weights}[arguments.command]
     try:
         return run(arguments)

@@ -1,23 +1,21 @@
-import argparse
 import os
 import re
-import subprocess
-import sys
-from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from moulin.edges import CLOCK, PHASES, THRESHOLD, crossing_slopes, edge_delays
-from moulin.raw import RawError, read_log_values, read_traces
+from moulin.edges import CLOCK, PHASES, THRESHOLD, edge_delays
+from moulin.raw import read_traces
 
-ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.tech/ngspice/models")
+KIT_MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
 # the cells of one phase, whose every device is moved
 CELLS = ("ring_flop", "lo_driver")
 STAGES = range(1, 8)
 STEPS = {"delvto": 0.01, "l": 10e-9, "factuo": 0.05}
+UNITS = {"delvto": ("ps/mV", 1e-3), "l": ("ps/nm", 1e-9), "factuo": ("ps/%", 1e-2)}
 
 
 def subcircuit(text, cell, source):
@@ -26,21 +24,6 @@ def subcircuit(text, cell, source):
     if not block:
         raise ValueError(f"{source}: no subcircuit {cell}")
     return block[0]
-
-
-def phase_devices(netlist):
-    """(cell, device, kind) of every sg13_lv MOS in the cells of one phase."""
-    text = Path(netlist).read_text().lower()
-    devices = []
-    for cell in CELLS:
-        for name, kind in re.findall(r"^(x\w+)\s.*\bsg13_lv_(nmos|pmos)\b", subcircuit(text, cell, netlist), re.M):
-            devices.append((cell, name, kind))
-    return devices
-
-
-def device_path(stage, cell, device, kind):
-    instance = {"ring_flop": f"xstage{stage}", "lo_driver": f"xdriver{stage}"}[cell]
-    return f"@n.xcore.{instance}.{device}.nsg13_lv_{kind}"
 
 
 def coefficients(models=MODELS):
@@ -69,160 +52,213 @@ def sigma(coefficient, parameter, width, length, multiplier):
     return coefficient / np.sqrt(multiplier * width * length * 1e12)
 
 
-def runs(devices, parameters=tuple(STEPS), stages=STAGES):
+# netlists
+
+def number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    match = re.fullmatch(r"([-+0-9.e]+)([fpnum]?)", text)
+    if not match:
+        raise ValueError(f"unparsed value {text}")
+    return float(match[1]) * scale.get(match[2], 1.0)
+
+
+def read_cells(text):
+    """Every subcircuit of a netlist as (ports, elements), lower case, with continuation lines joined."""
+    lines = []
+    for raw in text.lower().splitlines():
+        line = raw.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    cells, current = {}, None
+    for line in lines:
+        words = line.split()
+        if words[0] == ".subckt":
+            current = cells.setdefault(words[1], (words[2:], []))
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None and words[0][0] == "x":
+            nodes = [word for word in words[1:] if "=" not in word]
+            values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            current[1].append((words[0], nodes[:-1], nodes[-1], values))
+    return cells
+
+
+def flatten(cells, name, nets, prefix=""):
+    """Kit MOS of a subcircuit with nets named as Magic names them (x1/n becomes x1_n)."""
+    ports, elements = cells[name]
+    mapping = dict(zip(ports, nets))
+    net = lambda node: mapping.get(node, prefix + node)
+    devices = []
+    for instance, nodes, model, values in elements:
+        if model in KIT_MODELS:
+            drain, gate, source, body = map(net, nodes)
+            devices.append({"name": prefix + instance, "kind": KIT_MODELS[model], "d": drain, "g": gate, "s": source, "b": body,
+                            "w": number(values["w"]), "l": number(values["l"]), "ng": int(values.get("ng", "1")),
+                            "m": int(values.get("m", "1"))})
+        elif model in cells:
+            devices += flatten(cells, model, [net(node) for node in nodes], f"{prefix}{instance}_")
+    return devices
+
+
+def key(device):
+    return device["kind"], round(device["l"] * 1e9), device["g"], device["b"], frozenset((device["d"], device["s"]))
+
+
+def fingers(schematic, extracted, cell="lo_core"):
+    """The extracted instances of every schematic device of cell, matched by model, length and nets.
+
+    Parallel schematic devices on the same nets share their pooled fingers in schematic order. The
+    finger count and the summed width must agree with the schematic's ng and w.
+    """
+    cells = read_cells(Path(schematic).read_text())
+    if cell not in cells:
+        raise ValueError(f"{schematic}: no subcircuit {cell}")
+    devices = flatten(cells, cell, cells[cell][0])
+    drawn = read_cells(Path(extracted).read_text())
+    if cell not in drawn:
+        raise ValueError(f"{extracted}: no subcircuit {cell}")
+    pools = {}
+    for instance, nodes, model, values in drawn[cell][1]:
+        if model not in KIT_MODELS or len(nodes) != 4:
+            continue
+        device = {"name": instance, "kind": KIT_MODELS[model], "d": nodes[0], "g": nodes[1], "s": nodes[2], "b": nodes[3],
+                  "w": number(values["w"]), "l": number(values["l"])}
+        pools.setdefault(key(device), []).append(device)
+    found = {}
+    for device in devices:
+        pool = pools.get(key(device), [])
+        count = device["ng"] * device["m"]
+        if len(pool) < count:
+            raise ValueError(f"{extracted}: {len(pool)} fingers for {device['name']} ({device['kind']}, ng={count}, nets "
+                             f"{device['d']} {device['g']} {device['s']})")
+        taken, pools[key(device)] = pool[:count], pool[count:]
+        width = sum(finger["w"] for finger in taken)
+        if abs(width - device["w"] * device["m"]) > 0.01 * device["w"] * device["m"]:
+            raise ValueError(f"{extracted}: fingers of {device['name']} sum to {width * 1e6:.3f} um, {device['w'] * device['m'] * 1e6:.3f} um drawn")
+        found[device["name"]] = dict(device, fingers=[finger["name"] for finger in taken])
+    left = sum(len(pool) for pool in pools.values())
+    if left:
+        raise ValueError(f"{extracted}: {left} extracted MOS match no schematic device of {cell}")
+    return found
+
+
+def phase_devices(matched, stage):
+    """The devices of one phase's cells in stage k, in schematic order."""
+    cells = {"ring_flop": f"xstage{stage}_", "lo_driver": f"xdriver{stage}_"}
+    return [device for name, device in matched.items() if any(name.startswith(prefix) for prefix in cells.values())]
+
+
+def local_name(name, stage):
+    return re.sub(rf"^x(stage|driver){stage}_", r"x\1_", name)
+
+
+# perturbation runs
+
+@dataclass
+class Run:
+    parameter: str
+    moved: list
+
+
+def plan(matched, parameters=tuple(STEPS), stages=STAGES):
     """Perturbation runs. Each moves one parameter of up to seven devices, each in its own stage."""
-    plan = []
+    per_stage = {stage: phase_devices(matched, stage) for stage in stages}
+    names = [local_name(device["name"], stages[0]) for device in per_stage[stages[0]]]
+    for stage, devices in per_stage.items():
+        if [local_name(device["name"], stage) for device in devices] != names:
+            raise ValueError(f"stage {stage} holds other devices than stage {stages[0]}")
+    runs = []
     for parameter in parameters:
-        for first in range(0, len(devices), len(stages)):
-            plan.append((parameter, list(zip(stages, devices[first:first + len(stages)]))))
-    return plan
+        for first in range(0, len(names), len(stages)):
+            runs.append(Run(parameter, [(stage, per_stage[stage][index]) for stage, index in zip(stages, range(first, first + len(stages)))
+                                        if index < len(names)]))
+    return runs
 
 
-def deck(header, netlist, probes, plan, tran, clock=ROOT / "circuit/clock_rx.sp"):
-    """The edges testbench with its own control block: a nominal run, then each perturbation run."""
-    body = (ROOT / "bench/edges.sp").read_text()
-    body = body.split(".control")[0].split("\n", 1)[1]
-    body = body.replace(".include ../circuit/clock_rx.sp", f".include {clock}")
-    body = body.replace(".include ../circuit/lo_core.sp", f".include {netlist}")
-    lines = ["* edges: sensitivity of each lo edge to the mismatch parameters of single devices", f".include {header}", body,
-             ".control", "set num_threads=1", "tran " + tran, f"write nominal.raw {probes}", "print tclk tstart vsupply"]
-    for stage, cell, device, kind in sorted({(stage, *item) for _, moved in plan for stage, item in moved}):
-        path = device_path(stage, cell, device, kind)
-        for name in ("w", "l", "mult"):
-            lines.append(f"let size = {path}[{name}]")
-            lines.append(f'echo "{name}_{stage}_{device} = $&size"')
-    # values are kept as variables because every run opens a new plot
-    for index, (parameter, moved) in enumerate(plan):
-        for stage, (cell, device, kind) in moved:
-            path = device_path(stage, cell, device, kind)
-            lines += [f"let value = {path}[{parameter}]", f'set base_{index}_{stage} = "$&value"',
-                      f"let value = value + {STEPS[parameter]}", f"alter {path}[{parameter}] = $&value"]
-        lines += ["tran " + tran, f"write moved_{index}.raw {probes}"]
-        for stage, (cell, device, kind) in moved:
-            lines.append(f"alter {device_path(stage, cell, device, kind)}[{parameter}] = $base_{index}_{stage}")
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+def finger_path(instance, finger, kind):
+    return f"@n.{instance}.{finger}.nsg13_lv_{kind}"
 
 
-def simulate(folder, header, netlist, plan, jobs, tran, clock):
-    """Runs the plan in up to jobs ngspice processes, each with the nominal run first."""
-    probes = " ".join([CLOCK] + PHASES)
-    shares = [plan[index::jobs] for index in range(min(jobs, len(plan)))]
-
-    def one(share_index):
-        work = folder / f"part{share_index}"
-        work.mkdir(parents=True, exist_ok=True)
-        (work / "run.sp").write_text(deck(header, netlist, probes, shares[share_index], tran, clock))
-        with open(work / "run.log", "w") as log:
-            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
-        text = (work / "run.log").read_text(errors="replace")
-        if done.returncode != 0 or re.search(r"(?mi)^\s*error|timestep too small|simulation\(s\) aborted", text):
-            raise RuntimeError(f"{work}/run.log: ngspice failed")
-        return work
-
-    with ThreadPoolExecutor(len(shares)) as pool:
-        folders = list(pool.map(one, range(len(shares))))
-    return list(zip(folders, shares))
+def control_lines(runs, instance, probes, tran):
+    """ngspice control lines: a nominal run, then each perturbation run, each writing its own raw file."""
+    lines = [f"tran {tran}", f"write sensitivity_0.raw {probes}"]
+    for index, run in enumerate(runs, 1):
+        restore = []
+        for stage, device in run.moved:
+            for count, finger in enumerate(device["fingers"]):
+                path = finger_path(instance, finger, device["kind"])
+                # values are kept as variables because every run opens a new plot
+                lines += [f"let value = {path}[{run.parameter}]", f'set base_{stage}_{count} = "$&value"',
+                          f"let value = value + {STEPS[run.parameter]}", f"alter {path}[{run.parameter}] = $&value"]
+                restore.append(f"alter {path}[{run.parameter}] = $base_{stage}_{count}")
+        lines += [f"tran {tran}", f"write sensitivity_{index}.raw {probes}"] + restore
+    return lines
 
 
-def delays(folder, name, values):
-    traces = read_traces(folder / name, [CLOCK] + PHASES)
+def delays(path, start, supply):
+    traces = read_traces(path, [CLOCK] + PHASES)
     phases = [traces[probe] for probe in PHASES]
-    return edge_delays(traces["time"], traces[CLOCK], phases, THRESHOLD, values["tstart"], values["vsupply"] / 2)[:2]
+    return np.array(edge_delays(traces["time"], traces[CLOCK], phases, THRESHOLD, start, supply / 2)[:2])
 
 
-def predict(parts, kit):
-    """Edge shift of its own stage per unit of each parameter, and each device's share of the edge variance."""
-    rows = []
-    for folder, share in parts:
-        values = read_log_values(folder / "run.log", ["tstart", "vsupply"])
-        nominal = np.array(delays(folder, "nominal.raw", values))
-        for index, (parameter, moved) in enumerate(share):
-            # stage 0 is never moved, and its shift, common to every stage, is taken off
-            change = np.array(delays(folder, f"moved_{index}.raw", values)) - nominal
-            change = (change - change[:, :1]).ravel()
-            for stage, (cell, device, kind) in moved:
-                names = [f"{size}_{stage}_{device}" for size in ("w", "l", "mult")]
-                size = read_log_values(folder / "run.log", names)
-                spread = sigma(kit[kind, "dl" if parameter == "l" else parameter], parameter, *(size[name] for name in names))
-                slope = np.array([change[stage], change[8 + stage]]) / STEPS[parameter]
-                rows.append((cell, device, parameter, slope, spread))
-    return rows
+@dataclass
+class Term:
+    device: str
+    kind: str
+    parameter: str
+    slope: np.ndarray
+    spread: float
+    merged: float
+    fingers: int
 
 
-def switch_term(folder, netlist, kit):
-    """Commutation shift from the threshold mismatch of a group of two switch units, against the lo slope."""
-    block = subcircuit(Path(netlist).read_text().lower(), "switch_phase", netlist)
-    unit = re.search(r"^x\w+\s.*\bsg13_lv_nmos\s+w=([\d.]+)u\s+l=([\d.]+)u", block, re.M)
-    if not unit:
-        raise ValueError(f"{netlist}: no switch unit in switch_phase")
-    spread = sigma(kit["nmos", "delvto"], "delvto", float(unit[1]) * 1e-6, float(unit[2]) * 1e-6, 1) / np.sqrt(2)
-    traces = read_traces(folder / "nominal.raw", PHASES)
-    time, value = traces["time"], traces[PHASES[1]]
-    slopes = []
-    for direction in (+1, -1):
-        slopes.append(np.mean(crossing_slopes(time, value, THRESHOLD, direction)))
-    for name, slope in zip(("rise", "fall"), slopes):
-        print(f"lo {name} slope at the switch threshold {slope * 1e-9:.1f} mV/ps, a two-unit group shifts {spread / slope * 1e12:.3f} ps")
+def terms(folder, runs, start, supply, kit):
+    """Each device parameter's edge slopes in s per unit, with its spread drawn per finger and per device.
+
+    The drawn core draws the length once per finger, so n fingers average it to 1/sqrt(n). Threshold and
+    mobility follow the area law, which gives the device's spread either way.
+    """
+    nominal = delays(folder / "sensitivity_0.raw", start, supply)
+    found = []
+    for index, run in enumerate(runs, 1):
+        change = delays(folder / f"sensitivity_{index}.raw", start, supply) - nominal
+        # stage 0 is never moved, and its shift, common to every stage, is taken off
+        change = change - change[:, :1]
+        for stage, device in run.moved:
+            coefficient = kit[device["kind"], "dl" if run.parameter == "l" else run.parameter]
+            whole = sigma(coefficient, run.parameter, device["w"], device["l"], device["m"])
+            count = len(device["fingers"])
+            spread = whole / np.sqrt(count) if run.parameter == "l" else whole
+            slope = change[:, stage] / STEPS[run.parameter]
+            found.append(Term(local_name(device["name"], stage), device["kind"], run.parameter, slope, spread, whole, count))
+    return found
 
 
-def write_table(rows, path):
-    """One line a device parameter: slopes of its own stage's rise and fall in s per unit, and its sigma."""
-    lines = ["cell,device,parameter,rise_slope,fall_slope,sigma"]
-    lines += [f"{cell},{device},{parameter},{slope[0]:.6e},{slope[1]:.6e},{spread:.6e}" for cell, device, parameter, slope, spread in rows]
-    Path(path).write_text("\n".join(lines) + "\n")
+def predicted(found, merged=False):
+    """Rms edge error of rises and falls, less their common offsets as the sampled errors are."""
+    variance = sum((term.slope * (term.merged if merged else term.spread)) ** 2 for term in found)
+    return float(np.sqrt(np.mean(variance) * 7 / 8))
 
 
-def report(rows):
-    variance = np.zeros(2)
-    shares = {}
-    for cell, device, parameter, slope, spread in rows:
-        part = (slope * spread) ** 2
-        variance += part
-        shares[f"{device}_{parameter}"] = part
-        unit = {"delvto": "ps/mV", "l": "ps/nm", "factuo": "ps/%"}[parameter]
-        scale = {"delvto": 1e-3, "l": 1e-9, "factuo": 1e-2}[parameter]
-        print(f"{cell} {device} {parameter}: rise {slope[0] * scale * 1e12:+.4f}, fall {slope[1] * scale * 1e12:+.4f} {unit}, "
-              f"sigma {spread:.3g}, rise {abs(slope[0]) * spread * 1e12:.3f} ps, fall {abs(slope[1]) * spread * 1e12:.3f} ps")
-    # the sampled errors are taken less their common offsets, which removes one eighth of the variance
-    rms = np.sqrt(np.mean(variance) * 7 / 8)
+def report(found):
+    lines = []
+    variance = sum((term.slope * term.spread) ** 2 for term in found)
+    for term in found:
+        unit, scale = UNITS[term.parameter]
+        part = np.abs(term.slope) * term.spread * 1e12
+        lines.append(f"{term.device} {term.parameter} ({term.fingers} fingers): rise {term.slope[0] * scale * 1e12:+.4f}, "
+                     f"fall {term.slope[1] * scale * 1e12:+.4f} {unit}, sigma {term.spread:.3g}, rise {part[0]:.3f} ps, fall {part[1]:.3f} ps")
     total = variance.sum()
-    for name, part in sorted(shares.items(), key=lambda item: -item[1].sum())[:6]:
-        print(f"contributor {name}: {100 * part.sum() / total:.1f} % of the variance")
-    print(f"predicted_rise_ps = {np.sqrt(variance[0] * 7 / 8) * 1e12:.4f}")
-    print(f"predicted_fall_ps = {np.sqrt(variance[1] * 7 / 8) * 1e12:.4f}")
-    print(f"predicted_rms_ps = {rms * 1e12:.4f}")
+    ranked = sorted(found, key=lambda term: -((term.slope * term.spread) ** 2).sum())
+    for term in ranked[:6]:
+        lines.append(f"contributor {term.device}_{term.parameter}: {100 * ((term.slope * term.spread) ** 2).sum() / total:.1f} % of the variance")
+    return lines
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m moulin.sensitivity")
-    parser.add_argument("--folder", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", ".")))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--jobs", type=int, default=int(os.environ.get("EDGE_JOBS", "3")))
-    parser.add_argument("--tran", default="1p $&tstop 0 2p")
-    parser.add_argument("--parameters", nargs="+", choices=list(STEPS), default=list(STEPS))
-    parser.add_argument("--kind", choices=("nmos", "pmos"), help="move only devices of this kind")
-    parser.add_argument("--clock", type=Path, default=ROOT / "circuit/clock_rx.sp", help="clock receiver netlist")
-    arguments = parser.parse_args(argv)
-    if not arguments.header or not arguments.netlist:
-        print("error: no model header or netlist (SIGNOFF_HEADER, SIGNOFF_NETLIST)", file=sys.stderr)
-        return 1
-
-    try:
-        devices = [device for device in phase_devices(arguments.netlist) if arguments.kind in (None, device[2])]
-        kit = coefficients()
-        parts = simulate(arguments.folder.resolve(), arguments.header, arguments.netlist, runs(devices, arguments.parameters), arguments.jobs, arguments.tran,
-                         arguments.clock.resolve())
-        rows = predict(parts, kit)
-        report(rows)
-        write_table(rows, arguments.folder / "sensitivity.csv")
-        switch_term(parts[0][0], arguments.netlist, kit)
-    except (OSError, RawError, RuntimeError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+def write_table(found, path):
+    rows = ["device,kind,parameter,fingers,rise_slope,fall_slope,sigma,sigma_merged"]
+    rows += [f"{term.device},{term.kind},{term.parameter},{term.fingers},{term.slope[0]:.6e},{term.slope[1]:.6e},{term.spread:.6e},{term.merged:.6e}"
+             for term in found]
+    Path(path).write_text("\n".join(rows) + "\n")

@@ -1,7 +1,11 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from moulin.edges import crossing_slopes, crossings, duty, edge_errors, good_phases, main, phase_edges, rejection_db, skew, stage_lines
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 STEP = 288.07e-12
 PERIOD = 8 * STEP
@@ -192,3 +196,62 @@ def test_crossing_slopes_of_a_triangle():
     assert rising == pytest.approx([0.6e9])
     assert falling == pytest.approx([0.6e9])
     assert crossing_slopes(time, value, 2.0, +1).size == 0
+
+
+def test_fingers_match_the_schematic_devices():
+    from moulin.sensitivity import fingers
+
+    found = fingers(CASES / "fingers_schematic.sp", CASES / "fingers_extracted.spice", "top")
+    assert sorted(found) == ["x1_xn", "x1_xp", "x1_xs1", "x1_xs2"]
+    assert found["x1_xn"]["fingers"] == ["x0", "x1"]
+    assert len(found["x1_xp"]["fingers"]) == 3
+    assert found["x1_xp"]["w"] == pytest.approx(6e-6)
+    # two parallel units on the same nets share their pooled fingers
+    assert found["x1_xs1"]["fingers"] == ["x5"] and found["x1_xs2"]["fingers"] == ["x6"]
+
+
+@pytest.mark.parametrize("change", [("X4 OUT IN VDD VDD sg13_lv_pmos w=2u l=0.13u\n", ""),
+                                    ("X6 x1_y SEL OUT VSS sg13_lv_nmos w=2u", "X6 x1_y SEL OUT VSS sg13_lv_nmos w=3u"),
+                                    ("X0 OUT IN VSS VSS sg13_lv_nmos ad=0.3p w=2u l=0.13u", "X0 OUT IN VSS VSS sg13_lv_nmos ad=0.3p w=2u l=0.15u"),
+                                    ("C0 OUT VSS 1.5f", "X7 OUT SEL VSS VSS sg13_lv_nmos w=1u l=0.13u")])
+def test_fingers_refuse_a_netlist_that_differs(tmp_path, change):
+    from moulin.sensitivity import fingers
+
+    text = (CASES / "fingers_extracted.spice").read_text()
+    assert change[0] in text
+    wrong = tmp_path / "wrong.spice"
+    wrong.write_text(text.replace(change[0], change[1]))
+    with pytest.raises(ValueError):
+        fingers(CASES / "fingers_schematic.sp", wrong, "top")
+    with pytest.raises(ValueError):
+        fingers(CASES / "fingers_schematic.sp", CASES / "fingers_extracted.spice", "nokit")
+
+
+def test_length_averages_over_fingers_while_threshold_does_not():
+    from moulin.sensitivity import Term, predicted
+
+    slope = np.array([1e-9, 2e-9])
+    four = [Term("x", "pmos", "l", slope, 2e-9 / 2, 2e-9, 4), Term("x", "pmos", "delvto", slope, 1e-3, 1e-3, 4)]
+    assert predicted(four) ** 2 == pytest.approx(np.mean((slope * 1e-9) ** 2 + (slope * 1e-3) ** 2) * 7 / 8)
+    assert predicted(four, merged=True) ** 2 == pytest.approx(np.mean((slope * 2e-9) ** 2 + (slope * 1e-3) ** 2) * 7 / 8)
+
+
+def test_random_errors_are_taken_against_the_nominal_run(tmp_path):
+    from moulin.edges import EDGE_NAMES, random_errors
+
+    nominal = tmp_path / "nominal.log"
+    nominal.write_text("".join(f"{name} = {0.1 * index:.4f}\n" for index, name in enumerate(EDGE_NAMES)))
+    samples = []
+    for seed, shift in enumerate((0.3, -0.2)):
+        path = tmp_path / f"sample{seed}.log"
+        path.write_text("".join(f"{name} = {0.1 * index + (shift if index == 3 else 0):.4f}\n" for index, name in enumerate(EDGE_NAMES)))
+        samples.append(path)
+    errors = random_errors(nominal, samples)
+    assert errors.shape == (2, 16)
+    assert errors[0, 3] == pytest.approx(0.3) and errors[1, 3] == pytest.approx(-0.2)
+    assert np.count_nonzero(np.abs(errors) > 1e-9) == 2
+    with pytest.raises(ValueError):
+        random_errors(nominal, [])
+    (tmp_path / "short.log").write_text("rise0_ps = 0.1\n")
+    with pytest.raises(Exception):
+        random_errors(nominal, [tmp_path / "short.log"])

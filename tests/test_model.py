@@ -170,18 +170,6 @@ def test_extracted_netlist_must_be_newer_than_the_layout(tmp_path):
     model.check_extracted(extracted, layout)
 
 
-def test_sensitivity_table_needs_its_generator_line(tmp_path):
-    table = model.read_table(CASES / "model_table.csv")
-    assert set(table) == {"tt"}
-    assert model.predicted_sigma(table["tt"]) == pytest.approx(np.sqrt((1e-12**2 + 2e-12**2) / 2 * 7 / 8))
-    bare = tmp_path / "table.csv"
-    bare.write_text("\n".join((CASES / "model_table.csv").read_text().splitlines()[1:]) + "\n")
-    with pytest.raises(model.ModelError):
-        model.read_table(bare)
-    with pytest.raises(model.ModelError):
-        model.table_rows(table, "ff_cold")
-
-
 def test_edges_out_of_ring_order_fail():
     step = 288.07e-12
     time_axis = np.arange(0, 20 * step, 1e-12)
@@ -284,3 +272,26 @@ def test_rppd_makes_noise_in_dot_noise(tmp_path):
     assert set(values) == {"resistance", "density"}, done.stdout[-2000:]
     thermal = np.sqrt(4 * model.BOLTZMANN * 300.15 * values["resistance"])
     assert values["density"] == pytest.approx(thermal, rel=0.02)
+
+
+def test_sampled_record_needs_its_generator_line(tmp_path):
+    sampled = model.read_sampled(CASES / "model_sampled.csv")
+    assert sampled == {"tt": (0.40, 0.50), "ss_hot": (0.66, 0.60)}
+    bare = tmp_path / "sampled.csv"
+    bare.write_text("\n".join((CASES / "model_sampled.csv").read_text().splitlines()[1:]) + "\n")
+    with pytest.raises(model.ModelError):
+        model.read_sampled(bare)
+    garbled = tmp_path / "garbled.csv"
+    garbled.write_text("# case\ncorner,sampled_ps,predicted_ps\ntt,fast,0.5\n")
+    with pytest.raises(model.ModelError):
+        model.read_sampled(garbled)
+    with pytest.raises(model.ModelError):
+        model.read_sampled(tmp_path / "nokit.csv")
+
+
+def test_edge_draws_scale_up_and_never_down():
+    sampled = {"tt": (0.40, 0.50), "ss_hot": (0.66, 0.60)}
+    assert model.edge_scale(sampled, "tt") == 1.0
+    assert model.edge_scale(sampled, "ss_hot") == pytest.approx(1.1)
+    assert model.edge_scale(sampled, "ff_cold") == pytest.approx(1.1)
+    assert model.edge_scale({"tt": (0.6, 0.5), "ss_hot": (0.5, 0.6)}, "ss_cold") == pytest.approx(1.2)
