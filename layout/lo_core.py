@@ -354,7 +354,8 @@ reach = {"flop": {}, "driver": {}}
 for key, joined in STAGE_COLUMNS.items():
     for part, net in joined:
         reach[part].setdefault(net, []).append(columns[key])
-flop = row_cell("flop", plans["flop"], reach["flop"])
+# the clock and preset tracks of the flip-flop lie apart from the others, which takes 2 fF per stage off clkb
+flop = row_cell("flop", plans["flop"], reach["flop"], {"CLK": WIRE, "CLKB": WIRE, "SETP": WIRE, "SETN": WIRE})
 driver = row_cell("driver", plans["driver"], reach["driver"], {"LO": 0.8})
 stage_cell = layout.create_cell("stage")
 stage_cell.insert(pya.DCellInstArray(driver["cell"].cell_index(), pya.DCplxTrans(1, 0, True, 0, driver["height"])))
@@ -408,26 +409,28 @@ array = row_cell("switch_array", arrange([(array_bottom, array_top)], row_width)
                  {**{net: [x] for net, x in zip(lo_nets, lo_columns)}, **{net: [x] for net, x in port_columns.items()}},
                  {lo_nets[k]: 0.8 for k in (0, 1, 2, 3, 7, 6, 5, 4)})
 
-# control: clock bus drivers in the middle, retimer, dividers and monitor around them
+# control: the clock bus and the retimer in a row over the band, the dividers and the detector in a row above
 drawn_elsewhere = {f"x{kind}{k}" for kind in ("stage", "driver", "mixer") for k in range(8)}
 groups = [name for name, _, model, _ in core["elements"] if name.lower() not in drawn_elsewhere and model in subcircuits]
 bus = next(name for name in groups if instances[name.lower()][1] == "clock_bus")
 retimer = next(name for name in groups if instances[name.lower()][1] == "preset_retimer")
-# blocks on the inverted set line sit beside the retimer, the rest beyond the bus, to keep that line short
+# blocks on the set line sit left, over stage 0, and those on the inverted set line right
 others = [name for name in groups if name not in (bus, retimer)]
 inverted = [name for name in others if "SETB" in instances[name.lower()][0]]
-groups = inverted + [retimer, bus] + [name for name in others if name not in inverted]
-control_devices = []
-for name in groups:
-    nodes, model = instances[name.lower()]
-    control_devices += flatten(subcircuits, model, nodes, f"{name}_")
+control_groups = {"near": [retimer, bus], "far": [name for name in others if name not in inverted] + inverted}
+control_devices = {}
+for row, names in control_groups.items():
+    control_devices[row] = []
+    for name in names:
+        nodes, model = instances[name.lower()]
+        control_devices[row] += flatten(subcircuits, model, nodes, f"{name}_")
 outside = {net for name in drawn_elsewhere for net in instances[name][0]} | set(core["ports"])
-control_ports = sorted({device[key] for device in control_devices for key in "dgs"} & outside - set(SUPPLIES))
-control_plan = arrange(by_instance(control_devices))
-bus_places = [placed["left"] for row in control_plan["rows"] for placed in row if placed["device"]["name"].startswith(bus + "_")]
-control_x = round(center - (min(bus_places) + max(bus_places)) / 2)
-# trees as (offset of the root from the row centre, net, stage port)
-TREES = [(columns[net] - pitch / 2, net, port) for net, port in (("SETB", "SETP"), ("CLK", "CLK"), ("CLKB", "CLKB"))]
+row_nets = {row: {device[key] for device in devices for key in "dgs"} - set(SUPPLIES)
+            for row, devices in control_devices.items()}
+control_ports = sorted((row_nets["near"] | row_nets["far"]) & outside)
+control_plans = {row: arrange(by_instance(devices)) for row, devices in control_devices.items()}
+# trees as (root x, net, stage port)
+TREES = [(center + columns[net] - pitch / 2, net, port) for net, port in (("SETB", "SETP"), ("CLK", "CLK"), ("CLKB", "CLKB"))]
 links = [("SET", k, "SETN") for k in range(8) if stage_net(k, "SETN") != "VSS"]
 links += [(f"TAP{k}", k, "TAP") for k in range(8) if stage_net(k, "TAP") in control_ports]
 
@@ -478,29 +481,34 @@ for k, (left, right) in spans.items():
     spans[k] = (right - longest, right)
 ring_lanes, ring_count = pack(spans, 1.5)
 
-# band lanes, from the bottom up; ring and clock lanes lie two pitches apart to keep their coupling low
-lane_names = [name for n in range(ring_count) for name in (f"ring{n}", None)]
-lane_names += [name for name, _, _ in links] + ["SETB3", "SETB2", "SETB1", None]
-lane_names += [f"{net}{level}" for level in (3, 2, 1) for net in ("CLK", None, "CLKB", None)]
-lanes = {name: band_y + 0.6 + 1.2 * n for n, name in enumerate(lane_names) if name}
+# band lanes from the bottom up, 2.4 um apart to keep their coupling low: the ring connections on metal3,
+# then the trees on metal5 with their leaves lowest and the links on metal3 half-way between them
+tree_names = [f"{net}{level}" for level in (3, 2, 1) for net in ("CLK", "CLKB", "SETB")]
+link_names = [name for name, _, _ in links]
+tree_y = 0.6 + 2.4 * ring_count
+lanes, lane_layers = {}, {}
+for names, start, layer in (([f"ring{n}" for n in range(ring_count)], 0.6, 3), (tree_names, tree_y, 5),
+                            (link_names, tree_y + 1.2, 3)):
+    lanes.update({name: band_y + start + 2.4 * n for n, name in enumerate(names)})
+    lane_layers.update(dict.fromkeys(names, layer))
 control_y = math.ceil(max(lanes.values()) + 1.5)
 
 
 def lane(name, one, other):
-    canvas.box("metal5", min(one, other) - 0.15, lanes[name] - WIRE / 2, max(one, other) + 0.15, lanes[name] + WIRE / 2)
+    canvas.box(f"metal{lane_layers[name]}", min(one, other) - 0.15, lanes[name] - WIRE / 2,
+               max(one, other) + 0.15, lanes[name] + WIRE / 2)
 
 
 def drop(x, lane_name, y, joined=True):
     """metal4 between a lane and a metal3 track at y"""
     vertical(x, min(y, lanes[lane_name]), max(y, lanes[lane_name]))
-    via(canvas, "via4", x, lanes[lane_name])
+    via(canvas, "via4" if lane_layers[lane_name] == 5 else "via3", x, lanes[lane_name])
     if joined:
         via(canvas, "via3", x, y)
 
 
 # clock and preset trees below their roots, every leaf one path long
-for offset, net, leaf in TREES:
-    root = center + offset
+for root, net, leaf in TREES:
     lane(f"{net}1", root - 2 * pitch, root + 2 * pitch)
     for side in (-2, 2):
         x = root + side * pitch
@@ -519,12 +527,18 @@ for offset, net, leaf in TREES:
                 # an idle leaf stays drawn, unjoined, so that every branch loads its tree alike
                 drop(xx + twig * pitch, f"{net}3", stage_track(leaf), stage_net(k, leaf) == net)
 
-# ring connections
+# ring connections. every drop reaches the top ring lane, and ground lines run between the lanes, so that
+# the eight q nets carry equal wire and no q couples to the next one, which switches against it. 1 fF
+# more on one q net moves its lo edges by about 0.2 ps.
+ring_top = lanes[f"ring{ring_count - 1}"]
+shields = [band_y + 1.2 * (2 * n - 1) + 0.6 for n in range(ring_count + 1)]
 for k in range(8):
     name = f"ring{ring_lanes[k]}"
     lane(name, *spans[k])
-    drop(stage_column(k, "Q"), name, stage_track("Q"))
-    drop(stage_column((k + 1) % 8, "X"), name, stage_track("X"))
+    for x, y in ((stage_column(k, "Q"), stage_track("Q")), (stage_column((k + 1) % 8, "X"), stage_track("X"))):
+        vertical(x, y, ring_top)
+        via(canvas, "via3", x, lanes[name])
+        via(canvas, "via3", x, y)
 
 # flip-flop output down to its lo inverter
 for k in range(8):
@@ -551,41 +565,81 @@ for k, net in enumerate(lo_nets):
     vias = via(canvas, "via3", x, driver_y, 0.8, 0.8), via(canvas, "via3", x, array_y, 0.8, 0.8)
     routes.append((net, driver_y - lo_end, driver_y - array_y, vias))
 
-# control block, its columns clear of the band
-control_columns = {}
-taken = [center + offset for offset, _, _ in TREES]
-wanted = [(net, control_y) for net in control_ports if net in core["ports"]]
-wanted += [(stage_net(k, port), lanes[name]) for name, k, port in links]
-for net, bottom in wanted:
-    left, right = control_plan["spans"][net]
-    x = control_x + math.floor((left + right) / 2) + 0.5
+# tap columns alike in every stage up to the tree lanes, so that every q net couples alike to its tap
+for k in range(8):
+    if (f"TAP{k}", k, "TAP") not in links:
+        x, y = stage_column(k, "TAP"), stage_track("TAP", "driver")
+        vertical(x, y, band_y + tree_y - 1.2)
+        via(canvas, "via3", x, y)
+
+# control columns: tree roots and links rise to the highest row on their net, ports to the top edge
+bus_places = [placed["left"] for row in control_plans["near"]["rows"] for placed in row
+              if placed["device"]["name"].startswith(bus + "_")]
+roots = [root for root, _, _ in TREES]
+control_x = {"near": round(sum(roots) / len(roots) - (min(bus_places) + max(bus_places)) / 2),
+             "far": round(center - control_plans["far"]["width"] / 2)}
+span_middle = lambda row, net: control_x[row] + math.floor(sum(control_plans[row]["spans"][net]) / 2) + 0.5
+control_columns = [(root, net, lanes[f"{net}1"], "via4") for root, net, _ in TREES]
+taken = list(roots)
+
+
+def free_x(x, bottom):
     while any(abs(x - other) < 1.0 for other in taken) or not clear(x, bottom, control_y + 1.0):
         x += 1.0
-    control_columns[net] = x
     taken.append(x)
-control_reach = {net: [center + offset - control_x] for offset, net, _ in TREES}
-control_reach.update({net: [x - control_x] for net, x in control_columns.items()})
-control = row_cell("control", control_plan, control_reach)
-canvas.place(control["cell"], control_x, control_y)
-control_track = lambda net: control_y + control["tracks"][net][0]
-for offset, net, _ in TREES:
-    drop(center + offset, f"{net}1", control_track(net))
+    return x
 
-# set line and monitor taps between the stages and the control block
+
 for name, k, port in links:
-    net, stage_x = stage_net(k, port), stage_column(k, "SET" if port == "SETN" else "TAP")
-    x = control_columns[net]
-    lane(name, stage_x, x)
-    drop(stage_x, name, stage_track(port, "flop" if port == "SETN" else "driver"))
-    drop(x, name, control_track(net))
+    net, part = stage_net(k, port), "flop" if port == "SETN" else "driver"
+    stage_x, track_y = stage_column(k, "SET" if port == "SETN" else "TAP"), stage_track(port, part)
+    if clear(stage_x, track_y, control_y + 1.0) and all(abs(stage_x - other) >= 1.0 for other in taken):
+        # straight up from the stage
+        taken.append(stage_x)
+        control_columns.append((stage_x, net, track_y, "via3"))
+    else:
+        row = "near" if net in row_nets["near"] else "far"
+        x = free_x(span_middle(row, net), lanes[name])
+        lane(name, stage_x, x)
+        drop(stage_x, name, track_y)
+        control_columns.append((x, net, lanes[name], "via3"))
+joined = {net for _, net, _, _ in control_columns}
+for net in sorted(row_nets["near"] & row_nets["far"] - joined):
+    control_columns.append((free_x(span_middle("near", net), control_y), net, None, None))
+ports = [(free_x(span_middle(row, net), control_y), net, row) for row in ("near", "far")
+         for net in sorted(row_nets[row] & set(core["ports"]))]
+
+# control rows, each track reaching its columns. the clock and set lines get tracks of their own.
+spaced = ["CLK", "CLKB"] + [stage_net(k, port) for k in range(8) for port in ("SETN", "SETP")]
+spaced = [net for net in dict.fromkeys(spaced) if net not in SUPPLIES]
+control, control_top = {}, control_y
+for row in ("near", "far"):
+    reach = {}
+    for x, net, _, _ in control_columns:
+        if net in row_nets[row]:
+            reach.setdefault(net, []).append(x - control_x[row])
+    for x, net, owner in ports:
+        if owner == row:
+            reach.setdefault(net, []).append(x - control_x[row])
+    control[row] = row_cell(f"control_{row}", control_plans[row], reach, {net: WIRE for net in spaced if net in reach})
+    control[row]["y"] = control_top
+    canvas.place(control[row]["cell"], control_x[row], control_top)
+    control_top += control[row]["height"] + 1.0
+height = control_top - 1.0
+control_track = lambda row, net: control[row]["y"] + control[row]["tracks"][net][0]
+for x, net, bottom, bottom_via in control_columns:
+    tracks = [control_track(row, net) for row in ("near", "far") if net in row_nets[row]]
+    vertical(x, min(tracks) if bottom is None else bottom, max(tracks))
+    if bottom_via:
+        via(canvas, bottom_via, x, bottom)
+    for y in tracks:
+        via(canvas, "via3", x, y)
 
 # ports on metal4 at the edges
-height = control_y + control["height"]
 labels = []
-for net in (net for net in control_ports if net in core["ports"]):
-    x = control_columns[net]
-    vertical(x, control_track(net), height - 0.3)
-    via(canvas, "via3", x, control_track(net))
+for x, net, row in ports:
+    vertical(x, control_track(row, net), height - 0.3)
+    via(canvas, "via3", x, control_track(row, net))
     labels.append(("metal4", net, x, height - 0.3))
 for net, x in port_columns.items():
     vertical(x, 0.3, array["tracks"][net][0])
@@ -593,16 +647,22 @@ for net, x in port_columns.items():
     labels.append(("metal4", net, x, 0.3))
 
 # supply straps on metal2 at both sides
-left, right = min(0, control_x) - 4.0, max(row_width, control_x + control["width"]) + 4.0
+rows = [(control_x[row], control_x[row] + control[row]["width"], control[row]) for row in ("near", "far")]
+left = min([0] + [start for start, _, _ in rows]) - 4.0
+right = max([row_width] + [end for _, end, _ in rows]) + 4.0
 rails = [(0, row_width, array["rails"][0], "VSS"), (0, row_width, array["rails"][1], "VSS"),
          (0, row_width, stage_rail("VSS"), "VSS"), (0, row_width, stage_rail("VDD"), "VDD"),
-         (0, row_width, stage_rail("VDD_driver"), "VDD"),
-         (control_x, control_x + control["width"], control_y + control["rails"][0], "VSS"),
-         (control_x, control_x + control["width"], control_y + control["rails"][1], "VDD")]
+         (0, row_width, stage_rail("VDD_driver"), "VDD")]
+for start, end, cell in rows:
+    rails += [(start, end, cell["y"] + cell["rails"][0], "VSS"), (start, end, cell["y"] + cell["rails"][1], "VDD")]
 for start, end, y, net in rails:
     x = left + 1.0 if net == "VSS" else right - 1.0
     canvas.box("metal1", min(start, x - 1.0), y - 0.4, max(end, x + 1.0), y + 0.4)
     via(canvas, "via1", x, y, 1.8, 0.7)
+for y in shields:
+    canvas.box("metal3", left + 0.1, y - WIRE / 2, row_width, y + WIRE / 2)
+    canvas.box("metal3", left + 0.1, y - 0.3, left + 1.9, y + 0.3)
+    via(canvas, "via2", left + 1.0, y, 1.8, 0.5)
 for net, x in (("VSS", left + 1.0), ("VDD", right - 1.0)):
     canvas.box("metal2", x - 1.0, 0.3, x + 1.0, height - 0.3)
     labels.append(("metal2", net, x, height - 1.0))
