@@ -609,9 +609,17 @@ for net in sorted(row_nets["near"] & row_nets["far"] - joined):
 ports = [(free_x(span_middle(row, net), control_y), net, row) for row in ("near", "far")
          for net in sorted(row_nets[row] & set(core["ports"]))]
 
-# control rows, each track reaching its columns. the clock and set lines get tracks of their own.
+# control rows, each track reaching its columns. clock and set lines longer than 20 um get tracks of
+# their own. spacing the short ones too only lengthens the retimer's stubs.
 spaced = ["CLK", "CLKB"] + [stage_net(k, port) for k in range(8) for port in ("SETN", "SETP")]
 spaced = [net for net in dict.fromkeys(spaced) if net not in SUPPLIES]
+
+
+def long_track(row, net, places):
+    ends = [*places, *control_plans[row]["spans"][net]]
+    return max(ends) - min(ends) > 20
+
+
 control, control_top = {}, control_y
 for row in ("near", "far"):
     reach = {}
@@ -621,7 +629,8 @@ for row in ("near", "far"):
     for x, net, owner in ports:
         if owner == row:
             reach.setdefault(net, []).append(x - control_x[row])
-    control[row] = row_cell(f"control_{row}", control_plans[row], reach, {net: WIRE for net in spaced if net in reach})
+    widths = {net: WIRE for net in spaced if net in reach and long_track(row, net, reach[net])}
+    control[row] = row_cell(f"control_{row}", control_plans[row], reach, widths)
     control[row]["y"] = control_top
     canvas.place(control[row]["cell"], control_x[row], control_top)
     control_top += control[row]["height"] + 1.0
