@@ -572,7 +572,9 @@ for k in range(8):
         vertical(x, y, band_y + tree_y - 1.2)
         via(canvas, "via3", x, y)
 
-# control columns: tree roots and links rise to the highest row on their net, ports to the top edge
+# control columns: tree roots and links rise into the rows over them, ports to the top edge
+spaced = ["CLK", "CLKB"] + [stage_net(k, port) for k in range(8) for port in ("SETN", "SETP")]
+spaced = [net for net in dict.fromkeys(spaced) if net not in SUPPLIES]
 bus_places = [placed["left"] for row in control_plans["near"]["rows"] for placed in row
               if placed["device"]["name"].startswith(bus + "_")]
 roots = [root for root, _, _ in TREES]
@@ -603,18 +605,37 @@ for name, k, port in links:
         lane(name, stage_x, x)
         drop(stage_x, name, track_y)
         control_columns.append((x, net, lanes[name], "via3"))
-joined = {net for _, net, _, _ in control_columns}
+
+
+def far_tracks(x0):
+    """length of the far row's clock and set tracks with the row at x0, and its distance from the middle"""
+    ends = [(x, *control_plans["far"]["spans"][net]) for x, net, _, _ in control_columns
+            if net in row_nets["far"] and net in spaced]
+    middle = abs(x0 + control_plans["far"]["width"] / 2 - center)
+    return sum(max(x, x0 + right) - min(x, x0 + left) for x, left, right in ends), middle
+
+
+# the far row slides to where its set lines are shortest
+control_x["far"] = min(range(-10, int(row_width - control_plans["far"]["width"]) + 11), key=far_tracks)
+
+
+def joined_rows(x, net):
+    """the rows that a column at x joins on net: those over it, else the nearest"""
+    rows = [row for row in ("near", "far") if net in row_nets[row]]
+    distance = lambda row: max(control_x[row] - x, x - control_x[row] - control_plans[row]["width"], 0)
+    return [row for row in rows if distance(row) < 2.0] or [min(rows, key=distance)]
+
+
+# rows that share a net and no column get one of their own
+joined = {net for x, net, _, _ in control_columns if len(joined_rows(x, net)) == 2}
 for net in sorted(row_nets["near"] & row_nets["far"] - joined):
     control_columns.append((free_x(span_middle("near", net), control_y), net, None, None))
 ports = [(free_x(span_middle(row, net), control_y), net, row) for row in ("near", "far")
          for net in sorted(row_nets[row] & set(core["ports"]))]
 
+
 # control rows, each track reaching its columns. clock and set lines longer than 20 um get tracks of
 # their own. spacing the short ones too only lengthens the retimer's stubs.
-spaced = ["CLK", "CLKB"] + [stage_net(k, port) for k in range(8) for port in ("SETN", "SETP")]
-spaced = [net for net in dict.fromkeys(spaced) if net not in SUPPLIES]
-
-
 def long_track(row, net, places):
     ends = [*places, *control_plans[row]["spans"][net]]
     return max(ends) - min(ends) > 20
@@ -624,7 +645,7 @@ control, control_top = {}, control_y
 for row in ("near", "far"):
     reach = {}
     for x, net, _, _ in control_columns:
-        if net in row_nets[row]:
+        if row in joined_rows(x, net):
             reach.setdefault(net, []).append(x - control_x[row])
     for x, net, owner in ports:
         if owner == row:
@@ -637,7 +658,7 @@ for row in ("near", "far"):
 height = control_top - 1.0
 control_track = lambda row, net: control[row]["y"] + control[row]["tracks"][net][0]
 for x, net, bottom, bottom_via in control_columns:
-    tracks = [control_track(row, net) for row in ("near", "far") if net in row_nets[row]]
+    tracks = [control_track(row, net) for row in joined_rows(x, net)]
     vertical(x, min(tracks) if bottom is None else bottom, max(tracks))
     if bottom_via:
         via(canvas, bottom_via, x, bottom)
