@@ -60,6 +60,9 @@ Each entry is a failure met while designing a block or a bench, its cause and th
 - **Harmful LO load pattern.** The first order of the LO tracks in the switch array gave 3.1 fF in the period-2 pattern of the eight LO loads. Opposite phases at mirrored heights bring it to 0.37 fF.
 - **Core 360 µm wide.** The resized stages did not fit one row. Each flip-flop row now sits over its mirrored LO-inverter row, which brought the area from 0.040 to 0.0255 mm².
 - **DRC on wells, implants and vias.** Taps 0.2 µm from the NWell edge (NW.e), pSD gaps under 0.31 µm between pMOS slots (pSD.b), 0.2 µm between abutting tracks (M3.b) and via arrays past wire ends (M4.c1, V3.c1, M5.c1). Taps now sit 0.3 µm in, pSD covers a whole slot, tracks keep 0.15 µm margins and wire ends reach past their vias.
+- **Ring order with stage 0 in the middle.** Putting stage 0 at the row centre (order 2, 1, 3, 0, 4, 7, 5, 6) would have shortened the set line to it. Opposite phases stayed mirrored, but each phase then met another LO track height in the switch array, and the period-4 part of the rising edges rose from 0.10 to 0.27 ps at tt (edge_hrr3 63.3 dB). The order 0, 7, 1, 6, 2, 5, 3, 4 was kept.
+- **Unequal q nets.** With the ring connections on metal3 among the tree lanes, or packed 2.4 µm apart above or below them, edge_hrr3 and edge_hrr5 fell to 61 to 66 dB at tt. Over five such layouts the rising-edge errors followed the q-net capacitance at about 0.2 ps per fF. The lanes of q7 and q0, and of q3 and q4, each a pair that switches in opposite directions at one clock edge, coupled by about 1 fF, which loads phases 0 and 4 alike and so lands in the period-2 and period-4 parts. Grounded metal3 lines between the ring lanes and every ring drop taken up to the top ring lane made the eight q nets equal within 0.3 fF, for 6 fF more on each.
+- **Start-up at ss_hot.** With 16 to 57 % less wire on CLK, CLKB, SETB and SET, every phase of the drawn core now rises once or twice after release at ss_hot, where some phases never rose before, but none completes three rises one LO period apart (good_phases 0 at all four release points). core_startup at ss_hot stays open.
 
 ## Whole receiver
 
