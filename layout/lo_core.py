@@ -689,6 +689,7 @@ for start, end, y, net in rails:
     x = left + 1.0 if net == "VSS" else right - 1.0
     canvas.box("metal1", min(start, x - 1.0), y - 0.4, max(end, x + 1.0), y + 0.4)
     via(canvas, "via1", x, y, 1.8, 0.7)
+# ground lines of the ring band, tied to the ground strap
 for y in shields:
     canvas.box("metal3", left + 0.1, y - WIRE / 2, row_width, y + WIRE / 2)
     canvas.box("metal3", left + 0.1, y - 0.3, left + 1.9, y + 0.3)
