@@ -49,27 +49,26 @@ xmixer7 lo7 AP AN BP BN CP CN IN6 IN2 IN7 IN3 IN0 IN4 VSS switch_phase
 
 .subckt clock_bus CKP CKN CLK CLKB VDD VSS
 
-* fourth stage, trip points split
-* without a clock every stage rests at its trip point. the split tips the chain toward
-* clk high and clkb low, which closes the ring masters for the preset pairs. at the ss
-* corners it is too small to reach the bus, and the preset state holds all the same.
-xfoupn wp CKP VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2  $ fanout of two from the third stage
-xfoupp wp CKP VDD VDD sg13_lv_pmos w=11u l=0.13u ng=2  $ trips high, toward clk high
-xfounn wn CKN VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2  $ fanout of two from the third stage
-xfounp wn CKN VDD VDD sg13_lv_pmos w=9u l=0.13u ng=2  $ trips low, toward clkb low
+* input stage
+* clock_rx biases each input at this stage's threshold and corrects the duty cycle, so the two
+* sides are alike. without a clock the bus has no preferred state, and the top level parks it.
+xfoupn wp CKP VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2  $ driven near rail to rail by clock_rx
+xfoupp wp CKP VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2  $ twice the nmos
+xfounn wn CKN VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2  $ same as the other side
+xfounp wn CKN VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2  $ same as the other side
 
 * bus predrivers
-* larger predrivers load the fourth stage enough to lose clock pulses at ss_cold.
+* larger predrivers load the input stage enough to lose clock pulses at ss_cold.
 xprepn vp wp VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2  $ fanout of two into the bus driver
 xprepp vp wp VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4  $ twice the nmos
 xprenn vn wn VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2  $ same as the other side
 xprenp vn wn VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4  $ same as the other side
 
 * clock bus drivers
-xbuspn CLK vp VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4  $ about 250 fF of bus
-xbuspp CLK vp VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8  $ twice the nmos
-xbusnn CLKB vn VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4  $ same as the clk driver
-xbusnp CLKB vn VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8  $ same as the clk driver
+xbuspn CLK vp VSS VSS sg13_lv_nmos w=24u l=0.13u ng=4  $ 116 ff of wire and the ring's gates
+xbuspp CLK vp VDD VDD sg13_lv_pmos w=48u l=0.13u ng=8  $ twice the nmos
+xbusnn CLKB vn VSS VSS sg13_lv_nmos w=24u l=0.13u ng=4  $ same as the clk driver
+xbusnp CLKB vn VDD VDD sg13_lv_pmos w=48u l=0.13u ng=8  $ same as the clk driver
 
 .ends clock_bus
 
