@@ -59,16 +59,18 @@ xfounp wn CKN VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2  $ same as the other side
 
 * bus predrivers
 * larger predrivers load the input stage enough to lose clock pulses at ss_cold.
-xprepn vp wp VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2  $ fanout of two into the bus driver
-xprepp vp wp VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4  $ twice the nmos
-xprenn vn wn VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2  $ same as the other side
-xprenp vn wn VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4  $ same as the other side
+xprepn vp wp VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2  $ fanout of two into the bus driver
+xprepp vp wp VDD VDD sg13_lv_pmos w=24u l=0.13u ng=4  $ twice the nmos
+xprenn vn wn VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2  $ same as the other side
+xprenp vn wn VDD VDD sg13_lv_pmos w=24u l=0.13u ng=4  $ same as the other side
 
 * clock bus drivers
-xbuspn CLK vp VSS VSS sg13_lv_nmos w=24u l=0.13u ng=4  $ 116 ff of wire and the ring's gates
-xbuspp CLK vp VDD VDD sg13_lv_pmos w=48u l=0.13u ng=8  $ twice the nmos
-xbusnn CLKB vn VSS VSS sg13_lv_nmos w=24u l=0.13u ng=4  $ same as the clk driver
-xbusnp CLKB vn VDD VDD sg13_lv_pmos w=48u l=0.13u ng=8  $ same as the clk driver
+* the clk driver is larger because clk also clocks the retimer, which keeps the edges of the
+* two lines alike.
+xbuspn CLK vp VSS VSS sg13_lv_nmos w=32u l=0.13u ng=6  $ 118 ff of wire and 152 um of gate
+xbuspp CLK vp VDD VDD sg13_lv_pmos w=64u l=0.13u ng=12  $ twice the nmos
+xbusnn CLKB vn VSS VSS sg13_lv_nmos w=28u l=0.13u ng=6  $ 112 ff of wire and 128 um of gate
+xbusnp CLKB vn VDD VDD sg13_lv_pmos w=56u l=0.13u ng=12  $ twice the nmos
 
 .ends clock_bus
 
