@@ -50,6 +50,12 @@ Each entry is a failure met while designing a block or a bench, its cause and th
 - **Clock park, tried and not kept.** Parking the bus at clk high while PRESET is asserted lets the preset pairs act and let go with every master closed, and a restart sync then starts the bus in a half period where the parked predriver outputs already rest at their parked levels. With the second and third stages of clock_rx enlarged to 4/8 and 5/10 µm and a sync of one flop and three latches clocked from the fourth stage, the schematic started at every corner and release phase, and the 2 ps sweep lost 3 of 21 releases at ss_cold near the sampling point, against 10 with the retimer (`signoff sim` runs outside CI). Drawn, the sync's nets carried 20 to 40 fF each. Every latch then needed two half periods to switch at ss_hot and the park was let go in steps, so the extracted core still did not start at ss_hot and ss_cold, and the retimer was kept.
 - **Earlier forms of the park.** A NAND and NOR fourth stage lost the clock at ss_hot, where every self-biased stage of clock_rx has a gain near one at 3.47 GHz and ckp swung only 0.18 to 0.94 V. Series devices in the predrivers shortened the low phase of clk from about 140 to 90 ps at ss_hot. Latches clocked from ckp or from a small copy of the fourth stage saw too little swing there. Two inverters in a chain put a quarter period between a latch's two clocks, and separate latches for run and park let them go in different half periods. The park needs a sync drawn as one compact cell with about twice that drive.
 - **lo_core dead at a crossed corner.** At ss, 1.14 V and −40 °C with rppd and MIM at their low extremes (ss_cold_passives) the clock chain did not toggle and start-up gave 0 good phases, because each self-biased stage of clock_rx had a gain near one at 3.47 GHz there. Its second stage went from 3/6 to 4/8 µm and its third from 3/6 to 5/10 µm, and lo_core starts at every crossing.
+- **Clock stages without gain at 3.83 GHz, second design.** The input pair and the two self-biased inverter stages gave small-signal gains of 1.70, 1.19 and 1.40 at 3.83 GHz at ss_hot (`signoff sim signoff/lo_core.toml clock_gain --corner ss_hot` before the change). A pair with a tail on rppd loads reached only 1.4 to 1.9 there, because its sources sit one gate-source voltage under the gates and saturation caps the load drop, which sets the gain, near the threshold voltage. Tail-free pairs with their gates at the voltage of a diode-connected unit keep the drains' headroom, and two of them give 2.54 and 2.16 at ss_hot.
+- **Coupling loss counted in the stage gain.** 0.2 pF coupling capacitors in front of a 24 µm pair kept only about three quarters of the signal, which made the second stage read 1.5 at ss_hot. 0.25 to 0.6 pF capacitors fixed it, since cap_cmim has no bottom-plate capacitance in the kit's model.
+- **Bus duty cycle skewed while the coupling settled.** A tail-free stage rises slower than it falls, and its mean output drops by about 0.15 V once the clock starts. With the bus inputs biased at a replica inverter's threshold through 5 kΩ and 0.6 pF, CLK stayed high 70 to 76 % of the period for the first 4 ns at ss_cold and did not swing fully. Each bus input is now biased by a copy of the bus input inverter fed back through 6 kΩ, behind 0.15 pF, and the duty cycle is within 0.49 to 0.55 after 16 clock periods at ss_hot and ss_cold.
+- **Tailed last stage.** A tailed pair in the last stage keeps its output mean fixed, but it swings only about ±0.3 V, and the bus input inverter did not pass that at ss_cold (CLK stayed low).
+- **Split trip points against the duty correction.** With the duty-corrected bias, the split bus input stage (11 and 9 µm pMOS) moved the CLK and CLKB duty cycles apart. The stage is symmetric now, and the top-level park alone sets the bus state at DC.
+- **A step at the start of a bench clock.** A pulse source whose value at time zero differs from its operating-point value puts a 0.6 V differential step through the AC coupling, which held the tail-free stages in saturation for a whole 4 ns run. The clock gain bench starts its clock at its mean, as the start-up bench does.
 
 ## lo_core layout
 
