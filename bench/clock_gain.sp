@@ -1,4 +1,4 @@
-* clock_gain: small-signal gain of the clock receiver stages into the drawn clock bus
+* clock_gain: clock receiver stage gains and clock bus edges at the margin clock
 
 .include ../circuit/clock_rx.sp
 .include ../circuit/lo_core.sp
@@ -26,12 +26,8 @@ rclkn clkn_src clkn 50
 xclock clkp clkn ckp ckn vdd 0 clock_rx
 xcore ckp ckn preset ap an bp bn cp cn in0 in1 in2 in3 in4 in5 in6 in7 ring overlap vdd 0 lo_core
 
-* ring held in its preset state
-vpreset preset_src 0 0
-xpre1n preset_mid preset_src 0 0 sg13_lv_nmos w=1u l=0.13u
-xpre1p preset_mid preset_src vdd vdd sg13_lv_pmos w=2u l=0.13u
-xpre2n preset preset_mid 0 0 sg13_lv_nmos w=1u l=0.13u
-xpre2p preset preset_mid vdd vdd sg13_lv_pmos w=2u l=0.13u
+* preset released, so the ring runs from its operating point
+vpreset preset 0 0
 
 * lnta outputs and tia virtual grounds at 0.3 V
 vcm cm 0 0.3

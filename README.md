@@ -157,6 +157,7 @@ The lo_core decks (`signoff/lo_core.toml`) use the same loose tolerances with KL
 | startup, extracted (10 ns) | 16 | 0.9 |
 | edges, extracted (about 11 ns) | 4 | 4.1 |
 | overlap, extracted (27 ns) | 4 | 2.3 |
+| clock_gain, extracted (.ac at 3.83 GHz and 4.2 ns), not yet in a CI run | 4 | 1.0 to 1.5 as single `signoff sim` runs |
 | powerup, tia_loop, sum_loop, ctrl_bench | 13 | 1.4 at most |
 | faults (16 start-up runs, the model at tt, the testbench, a layout and LVS) | 4 | 3.9 minutes of wall time in all |
 

@@ -22,7 +22,7 @@ Each block's shortest bench was run once at the crossings that the specification
 
 The phase margins are the smaller and larger of the differential and common-mode loops. The bias block's common-mode references stay within 0.001 mV of VDD/4 and VDD/2 at every crossing.
 
-The phase margins, currents and start-up errors come from the first `make crossed` run. The lo_core column comes from the startup bench alone, run again at every crossing after clock_rx's second and third stages were enlarged (`signoff sim bench/crossed.toml startup`), and the other benches were not run again.
+The phase margins, currents and start-up errors come from the first `make crossed` run. The lo_core column comes from the startup bench alone, run again at every crossing after clock_rx became two tail-free gain stages with a duty-corrected bus bias (`signoff sim bench/crossed.toml startup -j 2`), and the other benches were not run again. lo_core with clock_rx then drew 9.74 to 12.13 mA across the crossings.
 
 ## Failure met
 
