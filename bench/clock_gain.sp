@@ -26,8 +26,8 @@ rclkn clkn_src clkn 50
 xclock clkp clkn ckp ckn vdd 0 clock_rx
 xcore ckp ckn preset ap an bp bn cp cn in0 in1 in2 in3 in4 in5 in6 in7 ring overlap vdd 0 lo_core
 
-* preset released, so the ring runs from its operating point
-vpreset preset 0 0
+* ring held in its preset state, which leaves the operating point one solution
+vpreset preset 0 {vdd}
 
 * lnta outputs and tia virtual grounds at 0.3 V
 vcm cm 0 0.3
