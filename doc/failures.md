@@ -56,6 +56,7 @@ Each entry is a failure met while designing a block or a bench, its cause and th
 - **Tailed last stage.** A tailed pair in the last stage keeps its output mean fixed, but it swings only about ±0.3 V, and the bus input inverter did not pass that at ss_cold (CLK stayed low).
 - **Split trip points against the duty correction.** With the duty-corrected bias, the split bus input stage (11 and 9 µm pMOS) moved the CLK and CLKB duty cycles apart. The stage is symmetric now, and the top-level park alone sets the bus state at DC.
 - **A step at the start of a bench clock.** A pulse source whose value at time zero differs from its operating-point value puts a 0.6 V differential step through the AC coupling, which held the tail-free stages in saturation for a whole 4 ns run. The clock gain bench starts its clock at its mean, as the start-up bench does.
+- **No operating point with the ring released.** With PRESET held low by a plain source, the clock gain bench found no operating point at ss_cold (transient op failed, timestep too small), because the free ring has many DC solutions. The bench holds PRESET high, so the ring rests in its preset state.
 
 ## lo_core layout
 
