@@ -625,18 +625,24 @@ vdrain drain 0 0.32
 xswitch drain gate source 0 sg13_lv_nmos w={width} l={length}
 .control
 set num_threads=1
+* every op opens a new plot, so the currents are kept as variables
 op
-let current_0 = i(vdrain)
+let current = i(vdrain)
+set current_0 = "$&current"
 let value = @n.xswitch.nsg13_lv_nmos[delvto]
-alter @n.xswitch.nsg13_lv_nmos[delvto] = $&value + 0.01
-op
-let current_1 = i(vdrain)
+set base = "$&value"
+let value = value + 0.01
 alter @n.xswitch.nsg13_lv_nmos[delvto] = $&value
-let value = @n.xswitch.nsg13_lv_nmos[l]
-alter @n.xswitch.nsg13_lv_nmos[l] = $&value + 10e-9
 op
-let current_2 = i(vdrain)
-let switch_volts_per_metre = 0.01 * (current_2 - current_0) / (current_1 - current_0) / 10e-9
+let current = i(vdrain)
+set current_1 = "$&current"
+alter @n.xswitch.nsg13_lv_nmos[delvto] = $base
+let value = @n.xswitch.nsg13_lv_nmos[l]
+let value = value + 10e-9
+alter @n.xswitch.nsg13_lv_nmos[l] = $&value
+op
+let current = i(vdrain)
+let switch_volts_per_metre = 0.01 * (current - $current_0) / ($current_1 - $current_0) / 10e-9
 print switch_volts_per_metre
 .endc
 .end
