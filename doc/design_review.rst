@@ -224,3 +224,113 @@ hand calculation and random draws of the boundary model. The rows keep the revie
      - At most 200 CPU-minutes and no run over 25 minutes, by a robust operating point first and
        then solver, tolerances and stimulus; the READY case a make target.
      - ``.ci/run``, which prints its wall and CPU minutes; ``make ready`` (800 ns at tt, outside CI).
+
+Review of the whole specification as built
+------------------------------------------
+
+The landed project was read again after every part of the specification had been built, with the
+extracted lo_core netlist, the budget model, a 24 ns whole-receiver transient in three forms of lo_core
+and the agreement bench at eight seeds. A second reading of the changed plan followed (R21 to R25).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - The drawn core and the model had different mismatch. Magic gives every gate finger its own
+       instance and the kit draws the 2 nm length mismatch once per instance, so the extracted core's
+       random edge error was 0.55 ps at tt against 1.24 ps on the schematic, while the model drew once
+       per schematic device (1.09 ps predicted, 48.1 dB at the 997th seed).
+     - blocks binding rows
+     - The model bench makes per-device edge sensitivities on the extracted core at its corner and
+       draws each device's length once per finger. The datasheet prints beside it the sigma with one
+       draw per set of parallel fingers.
+     - ``model`` at every corner (edge_sigma_ps, edge_sigma_merged_ps); ``make edges`` over 20 seeds of
+       the extracted core at tt, ss_hot and ss_cold against its nominal run, recorded in
+       ``moulin/edge_sampled.csv``; pytest of the finger matching.
+   * - R14
+     - The LO edge passed the slave gate and two inverters on its way to the switches.
+     - degrades the mismatch rows
+     - One inverter from the slave node where the per-finger sensitivities show that it pays and the
+       delay budgets hold.
+     - The per-device table of the ``model`` bench and ``make edges``; the outcome is recorded in
+       ``doc/failures.md``.
+   * - R15
+     - The drawn core did not run at ss_hot and ss_cold, clock_rx's stages had a gain near one at
+       3.47 GHz there, and no row showed a speed margin.
+     - blocks binding rows at two corners
+     - clock_rx of two tail-free stages on rppd loads, each with a gain of at least 2 at 3.83 GHz;
+       a stronger clock bus; faster ring stages and retimer; shorter drawn clock and set wiring.
+     - ``clock_gain`` rows (stage gains, bus swing, edge and skew at 3.83 GHz) and ``core_startup`` at
+       every corner of ``signoff/lo_core.toml``; the ``margin`` bench's ``core_margin`` row at
+       3.83 GHz.
+   * - R16
+     - The whole receiver does not simulate the drawn core, and a per-finger extraction makes its
+       transient 6.8 times slower.
+     - blocks the binding rows' validity
+     - A merged form of the extraction in every whole-receiver bench.
+     - Not covered yet: the whole-receiver benches still simulate the lo_core schematic
+       (``extracted_core`` in ``signoff/pending``).
+   * - R17
+     - The whole-receiver solver setting carries an HRR error of about −75 dBc at the harmonic bins
+       that the floor rule does not see.
+     - blocks the seed rows' validity
+     - Agreement and edge-weight runs at the reference setting.
+     - Not covered yet (``signoff/pending``, model_agreement and edge_weights).
+   * - R18
+     - NF has no margin: 7.94 dB at tt and no figure at ss_hot, and the model's gain lies 0.96 dB under
+       the channel's.
+     - blocks a binding row at the hot corner
+     - NF at most 7.5 dB at every corner, the model's gain within 0.3 dB of the channel's.
+     - ``model`` at every corner prints nf_db and gain_db; the 7.5 dB row and the gain repair are not
+       built yet (``signoff/pending``).
+   * - R19
+     - The model left out the switches' length mismatch, the TIA feedback capacitors and bias, and the
+       LO route resistances, and its edge weights were unconfirmed.
+     - degrades the model rows
+     - Every mismatch term of the drawn core in the draws.
+     - The switches' length term is drawn once per finger from a threshold-per-length slope that the
+       ``model`` bench simulates at its corner. The TIA capacitors and bias, the route resistances and
+       the edge weights stay open (``signoff/pending``).
+   * - R20
+     - rx_ctrl passes EN through one flop before the state machine.
+     - degrades the design
+     - A two-flop synchroniser with a testbench case.
+     - Not covered yet (``signoff/pending``).
+   * - R21
+     - The matching levers were chosen from the schematic's shares. With one draw a finger the threshold
+       terms dominate and alone give about 0.37 ps at tt and 0.52 ps at the slow corners.
+     - blocks the 0.5 ps target at the slow corners
+     - Size from the per-finger table at ss_hot and ss_cold; sample tt, ss_hot and ss_cold; scale the
+       model's draws up where the sampled sigma exceeds the predicted one.
+     - ``make edges`` at three corners and its record, which the ``model`` bench reads (edge_scale).
+   * - R22
+     - One inverter from the slave node doubles that node's load while the stage already switched 120
+       to 154 ps after the clock at ss, and the retimer's budget left out the set buffers.
+     - blocks core_startup and the speed row at the slow corners
+     - Two budgets at ss_hot and 3.83 GHz, CLK to the slave node settled and CLK to SET released, each
+       within 100 ps.
+     - ``margin`` bench rows slave_delay and set_delay.
+   * - R23
+     - More LNTA transconductance cannot lower the NF while its noise is cancelled, and the blocks'
+       currents summed to 44.8 mW against the 40 mW cap.
+     - blocks the NF margin row at ss_hot
+     - The noise budget kept block by block at ss_hot with quieter OTAs and the gain split.
+     - Not covered yet (``signoff/pending``, nf).
+   * - R24
+     - The CPU table did not close: 374 CPU-minutes in 45 minutes needs 8.3 busy cores of 8.
+     - breaks the plan's CI time
+     - The table rebuilt from per-ns rates, CI within 80 minutes on 8 cores and no run over 50.
+     - ``.ci/run``, which prints its wall and CPU minutes; the README's cost table.
+   * - R25
+     - The edge sensitivities were a committed table made outside CI, so a resized device would leave
+       the model on stale figures.
+     - blocks the mismatch rows' validity
+     - The model bench makes its edge sensitivities at its corner from the netlist that it simulates.
+     - ``model`` at every corner (the committed table is gone), and ``agreement``, which computes its
+       predicted sigma for the schematic's one draw per device from the same step.
