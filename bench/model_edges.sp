@@ -67,14 +67,13 @@ vparkb parkb 0 pwl(0 {vdd*(1-hold)} 0.2n {vdd*(1-hold)} 0.25n {vdd})
 xparkp ckp park 0 0 sg13_lv_nmos w=1u l=0.13u
 xparkn ckn parkb vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-* one token, from initial conditions
-* The extracted ring does not start from its preset at ss_hot and ss_cold, so the running ring is
-* started from initial conditions instead. The command first runs this deck with hold=1, the ring
-* held in preset while the AC-coupled clock receiver settles for tsettle, and writes
-* edges_start.inc from the saved time point nearest the middle of the last clk high time: .ic on
-* the 32 stage nodes, on SET and SETB released and on the clock receiver and bus, and .nodeset on
-* every other node of the core. A receiver started from its park would still be relaxing while
-* the edges are measured.
+* preset release with a settled clock
+* The command first runs this deck with hold=1, the ring held in preset while the AC-coupled clock
+* receiver settles for tsettle, and writes edges_start.inc from the saved time point nearest the
+* middle of the last clk high time: .ic on the ring's stage nodes and on the clock receiver and bus,
+* and .nodeset on every other node of the core. With hold=0 PRESET is low from time zero, so the
+* retimer releases the ring on the first clock edges of a clock that already runs settled. A receiver
+* started from its park would still be relaxing while the edges are measured.
 .include edges_start.inc
 
 .save v(xcore.clk) v(xcore.lo0) v(xcore.lo1) v(xcore.lo2) v(xcore.lo3) v(xcore.lo4) v(xcore.lo5)

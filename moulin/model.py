@@ -517,33 +517,26 @@ def run_blocks(folder, header, netlist, corner, temperature):
     return load_blocks(folder, temperature), terms
 
 
-RING_NODE = re.compile(r"^xcore\.(q[0-7]|xstage[0-7]_[abc])$")
-
-# Both retimer flip-flops and the set lines in the released state with CLK high. A retimer left in
-# its preset state would assert SET again on the first clock edges and repeat the late release.
-RELEASED = {"xcore.set": "0", "xcore.setb": "{vdd}"}
-for flop in ("first", "second"):
-    RELEASED.update({f"xcore.xretimer_{flop}": "0", f"xcore.xretimer_{flop}_n": "{vdd}", f"xcore.xretimer_x{flop}_x": "{vdd}",
-                     f"xcore.xretimer_x{flop}_y": "0", f"xcore.xretimer_x{flop}_in1": "{vdd}", f"xcore.xretimer_x{flop}_in2": "0"})
-RETIMER_NODE = re.compile(r"^xcore\.xretimer_")
-
+RING_NODE = re.compile(r"^xcore\.(q[0-7]|xstage[0-7]_\w+)$")
 
 # the settled state is taken in mid-flight, so the whole clock path keeps its voltages
 CLOCK_PATH_NODE = re.compile(r"^(xclock\.\S+|ckp|ckn|xcore\.(clk|clkb|xbus_\w+))$")
 
 
 def start_lines(voltages):
-    """Initial conditions of the ring, the released preset lines and the clock path, and a guess for every other core node."""
+    """Initial conditions of the ring in its preset state and of the clock path, and a guess for every other core node.
+
+    The retimer and the set lines start from their preset state too and release the ring on the first
+    clock edges, since PRESET is low from time zero in the running deck.
+    """
     ring = [f"v({name})={value:.4f}" for name, value in sorted(voltages.items()) if RING_NODE.match(name)]
-    if len(ring) != 32:
-        raise ModelError(f"{len(ring)} ring nodes in the preset state, 32 expected (q, a, b and c of eight stages)")
+    if len(ring) < 24 or len(ring) % 8:
+        raise ModelError(f"{len(ring)} ring nodes in the preset state, three or more a stage expected")
     clock_path = [f"v({name})={value:.5f}" for name, value in sorted(voltages.items()) if CLOCK_PATH_NODE.match(name)]
     if not {"v(ckp)", "v(ckn)", "v(xcore.clk)"} <= {line.split("=")[0] for line in clock_path}:
         raise ModelError("no clock receiver or clock bus nodes in the settled state")
-    ring += [f"v({name})={value}" for name, value in RELEASED.items()]
     guess = [f".nodeset v({name})={value:.4f}" for name, value in sorted(voltages.items())
-             if name.startswith("xcore.") and not CLOCK_PATH_NODE.match(name) and not RING_NODE.match(name) and not RETIMER_NODE.match(name)
-             and name not in RELEASED]
+             if name.startswith("xcore.") and not CLOCK_PATH_NODE.match(name) and not RING_NODE.match(name)]
     return guess + [".ic " + " ".join(ring)] + [".ic " + line for line in clock_path]
 
 
@@ -602,9 +595,9 @@ def run_edges(folder, header, netlist, schematic=None):
     runs = []
     if schematic:
         runs = sensitivity.plan(sensitivity.fingers(schematic, EXTRACTED))
-        # one ring period from the third clock edge is all that the slopes need. every tran opens a
+        # one ring period from the fifth clock edge is all that the slopes need. every tran opens a
         # new plot, so the stop time is kept as a variable
-        lines = ["let tsense = 3*tclk", "print tsense", "let tshort = tsense + 9.5*tclk", 'set tshort = "$&tshort"']
+        lines = ["let tsense = 5*tclk", "print tsense", "let tshort = tsense + 9.5*tclk", 'set tshort = "$&tshort"']
         lines += sensitivity.control_lines(runs, "xcore", " ".join([CLOCK] + PHASES), "1p $tshort 0 2p")
         deck = deck.replace(".endc", "\n".join(lines) + "\n.endc", 1)
     simulate(running, "edges", deck)

@@ -197,8 +197,8 @@ def test_start_lines_need_every_ring_node():
     voltages.update({f"xcore.xstage{stage}_{node}": 1.2 for stage in range(8) for node in "abc"})
     voltages.update({"xcore.set": 1.2, "xcore.setb": 0.0, "xcore.clk": 1.2, "xcore.lo0": 0.0, "xclock.yp": 0.7, "ckp": 0.05, "ckn": 1.15})
     lines = model.start_lines(voltages)
-    assert lines[-5].startswith(".ic ") and lines[-5].count("v(") == 32 + len(model.RELEASED)
-    assert "v(xcore.set)=0" in lines[-5] and ".nodeset v(xcore.lo0)=0.0000" in lines
+    assert lines[-5].startswith(".ic ") and lines[-5].count("v(") == 32
+    assert ".nodeset v(xcore.set)=1.2000" in lines and ".nodeset v(xcore.lo0)=0.0000" in lines
     assert {".ic v(xclock.yp)=0.70000", ".ic v(ckp)=0.05000", ".ic v(ckn)=1.15000", ".ic v(xcore.clk)=1.20000"} <= set(lines)
     assert not any("xclock" in line or "clk" in line for line in lines if line.startswith(".nodeset"))
     del voltages["xcore.xstage5_b"]
