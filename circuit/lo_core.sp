@@ -76,17 +76,41 @@ xbusnp CLKB vn VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8  $ same as the clk driver
 
 .subckt preset_retimer PRESET CLK SET SETB VDD VSS
 
-* preset is asserted at once through the force inputs and released on a clock edge
+* preset is asserted at once through the force inputs and released on a clock edge. the
+* second flop drives setb from its own output stage, and set follows one inverter later.
 xfirst PRESET CLK first first_n PRESET VDD VSS tspc_fast
-xsecond first CLK second second_n PRESET VDD VSS tspc_fast
+xsecond first CLK SETB PRESET VDD VSS tspc_release
 
-* set line drivers
-xbufan SET second_n VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2  $ stage 0 pull-down, divider resets, wire
-xbufap SET second_n VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2  $ twice the nmos
-xbufbn SETB second VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2  $ seven preset pull-ups and wire
-xbufbp SETB second VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2  $ twice the nmos
+* set line driver
+xsetn SET SETB VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4  $ releases stage 0 and the divider within the budget
+xsetp SET SETB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2  $ asserts only
 
 .ends preset_retimer
+
+
+.subckt tspc_release D CLK QN FORCE VDD VSS
+
+* input stage
+xinp1 in1 D VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2  $ stacked pull-up sets the setup time
+xinp2 x CLK in1 VDD sg13_lv_pmos w=6u l=0.13u ng=2  $ same as the data device
+xinn x D VSS VSS sg13_lv_nmos w=2u l=0.13u  $ single device, a third of the stack
+
+* precharge stage
+xprep y CLK VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2  $ precharges y within the low phase
+xpren1 y x in2 VSS sg13_lv_nmos w=16u l=0.13u ng=4  $ stacked evaluate path into the large output device
+xpren2 in2 CLK VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4  $ same as the data device
+
+* output stage on the setb line
+* the clocked pull-down is small because it pulls qn down at every rising clock edge until
+* y discharges, and the force input already covers every falling edge of qn.
+xoutp QN y VDD VDD sg13_lv_pmos w=32u l=0.13u ng=8  $ releases seven preset pull-ups and 83 ff of wire
+xoutn1 QN CLK in3 VSS sg13_lv_nmos w=1u l=0.13u  $ see above
+xoutn2 in3 y VSS VSS sg13_lv_nmos w=1u l=0.13u  $ same as the clocked device
+
+* asynchronous force, qn low
+xforce QN FORCE VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4  $ beats the output pull-up while y still toggles
+
+.ends tspc_release
 
 
 .subckt tspc_fast D CLK Q QN FORCE VDD VSS
@@ -98,19 +122,23 @@ xinn x D VSS VSS sg13_lv_nmos w=2u l=0.13u  $ single device, a third of the stac
 
 * precharge stage
 xprep y CLK VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2  $ precharges y within the low phase
-xpren1 y x in2 VSS sg13_lv_nmos w=6u l=0.13u ng=2  $ stacked evaluate path, clock-to-q
-xpren2 in2 CLK VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2  $ same as the data device
+xpren1 y x in2 VSS sg13_lv_nmos w=12u l=0.13u ng=4  $ stacked evaluate path, clock-to-q
+xpren2 in2 CLK VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4  $ same as the data device
 
 * output stage
-xoutp QN y VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2  $ drives the set line buffer
-xoutn1 QN CLK in3 VSS sg13_lv_nmos w=4u l=0.13u ng=2  $ stacked pull-down, not timing-critical
-xoutn2 in3 y VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2  $ same as the clocked device
+* qn falls only when d is high at a clock edge, which the force input covers, so the
+* clocked pull-down is small. a large one would pull qn down at every rising clock edge
+* before y discharges.
+xoutp QN y VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4  $ release edge into the set line drivers
+xoutn1 QN CLK in3 VSS sg13_lv_nmos w=1u l=0.13u  $ see above
+xoutn2 in3 y VSS VSS sg13_lv_nmos w=1u l=0.13u  $ same as the clocked device
 
 * asynchronous force, q high
-xforce QN FORCE VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2  $ beats the output pull-up
+xforce QN FORCE VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4  $ beats the output pull-up while y still toggles
 
-xinvn Q QN VSS VSS sg13_lv_nmos w=2u l=0.13u  $ next flop and one set line buffer
-xinvp Q QN VDD VDD sg13_lv_pmos w=4u l=0.13u  $ twice the nmos
+* output inverter, skewed for the falling release edge of q
+xinvn Q QN VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2  $ next flop or the setb driver
+xinvp Q QN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2  $ asserts only
 
 .ends tspc_fast
 
@@ -121,20 +149,20 @@ xinvp Q QN VDD VDD sg13_lv_pmos w=4u l=0.13u  $ twice the nmos
 xmtn X CLKB a VSS sg13_lv_nmos w=4u l=0.13u ng=2  $ settles the master within the low phase at ss_hot
 xmtp X CLK a VDD sg13_lv_pmos w=6u l=0.13u ng=2  $ passes the high level
 xman b a VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4  $ pulls c down through the slave, so sized with it
-xmap b a VDD VDD sg13_lv_pmos w=16u l=0.13u ng=8  $ pulls c up through the slave
+xmap b a VDD VDD sg13_lv_pmos w=24u l=0.13u ng=12  $ pulls c up through the slave
 
 * preset pair
 * it overrides the previous stage in both clock phases, so the set lines must be
 * released before the master opens after the retiming edge.
-xsetn a SETN VSS VSS sg13_lv_nmos w=2u l=0.13u  $ stage 0 pull-down, idle elsewhere
-xsetp a SETP VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2  $ pull-up in stages 1 to 7, idle in stage 0
+xsetn a SETN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2  $ stage 0 pull-down, idle elsewhere
+xsetp a SETP VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4  $ pull-up in stages 1 to 7, idle in stage 0
 
 * slave, open while clk is high
 * every edge device is wide so that c and q switch fast. a slow node lets the threshold
 * of the device that turns off move the edge. the pmos threshold moves about 4.6 mV per
 * nm of length, and the kit's 2 nm length mismatch does not shrink with area.
 xstn b CLK c VSS sg13_lv_nmos w=8u l=0.13u ng=4  $ launches every lo fall, sized for the c slope
-xstp b CLKB c VDD sg13_lv_pmos w=12u l=0.13u ng=6  $ launches every lo rise
+xstp b CLKB c VDD sg13_lv_pmos w=20u l=0.13u ng=10  $ launches every lo rise
 xoqn Q c VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6  $ fast q fall, so the lo pmos turns on sharply
 xoqp Q c VDD VDD sg13_lv_pmos w=30u l=0.13u ng=10  $ fast q rise into the lo inverter
 
