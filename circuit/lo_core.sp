@@ -146,22 +146,22 @@ xinvp Q QN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2  $ asserts only
 .subckt ring_flop X SETN SETP CLK CLKB Q VDD VSS
 
 * master, open while clk is low
-xmtn X CLKB a VSS sg13_lv_nmos w=4u l=0.13u ng=2  $ settles the master within the low phase at ss_hot
-xmtp X CLK a VDD sg13_lv_pmos w=6u l=0.13u ng=2  $ passes the high level
-xman b a VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4  $ pulls c down through the slave, so sized with it
+xmtn X CLKB a VSS sg13_lv_nmos w=8u l=0.13u ng=4  $ settles the master within the low phase at ss_hot
+xmtp X CLK a VDD sg13_lv_pmos w=12u l=0.13u ng=6  $ passes the high level
+xman b a VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6  $ pulls c down through the slave, so sized with it
 xmap b a VDD VDD sg13_lv_pmos w=24u l=0.13u ng=12  $ pulls c up through the slave
 
 * preset pair
 * it overrides the previous stage in both clock phases, so the set lines must be
 * released before the master opens after the retiming edge.
-xsetn a SETN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2  $ stage 0 pull-down, idle elsewhere
-xsetp a SETP VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4  $ pull-up in stages 1 to 7, idle in stage 0
+xsetn a SETN VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2  $ stage 0 pull-down, idle elsewhere
+xsetp a SETP VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4  $ pull-up in stages 1 to 7, idle in stage 0
 
 * slave, open while clk is high
 * every edge device is wide so that c and q switch fast. a slow node lets the threshold
 * of the device that turns off move the edge. the pmos threshold moves about 4.6 mV per
 * nm of length, and the kit's 2 nm length mismatch does not shrink with area.
-xstn b CLK c VSS sg13_lv_nmos w=8u l=0.13u ng=4  $ launches every lo fall, sized for the c slope
+xstn b CLK c VSS sg13_lv_nmos w=12u l=0.13u ng=6  $ launches every lo fall, sized for the c slope
 xstp b CLKB c VDD sg13_lv_pmos w=20u l=0.13u ng=10  $ launches every lo rise
 xoqn Q c VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6  $ fast q fall, so the lo pmos turns on sharply
 xoqp Q c VDD VDD sg13_lv_pmos w=30u l=0.13u ng=10  $ fast q rise into the lo inverter
