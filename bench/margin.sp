@@ -58,7 +58,7 @@ coverlap overlap 0 20f
 
 .save v(xcore.lo0) v(xcore.lo1) v(xcore.lo2) v(xcore.lo3) v(xcore.lo4) v(xcore.lo5) v(xcore.lo6) v(xcore.lo7)
 + v(xcore.xstage0_c) v(xcore.xstage1_c) v(xcore.xstage2_c) v(xcore.xstage3_c) v(xcore.xstage4_c) v(xcore.xstage5_c) v(xcore.xstage6_c) v(xcore.xstage7_c)
-+ v(xcore.clk) v(xcore.set) v(xcore.setb) v(xcore.xretimer_first) i(vsupply)
++ v(xcore.clk) v(xcore.set) v(xcore.setb) v(xcore.xretimer_xsecond_y) i(vsupply)
 
 .control
 set num_threads=1
@@ -170,16 +170,18 @@ end
 let slave_delay_ps = slowest*1e12
 echo "slave_delay_ps = $&slave_delay_ps"
 
-* retiming edge, the first clk rise after the first retimer flop has let go, to both set
-* lines released
-let first_fall = -1
+* retiming edge, the clk rise on which the second retimer flop first evaluates after
+* release (its y node falls), to both set lines released. the first flop can settle too
+* late for the next edge, and the release then comes one clock period later.
+let capture = -1
 let retiming_edge = -1
 let set_low = -1
 let setb_high = -1
-meas tran first_fall when v(xcore.xretimer_first)=$&half fall=1 from=$&trelease
 let set_delay_ps = 1000
-if first_fall gt 0
-  meas tran retiming_edge when v(xcore.clk)=$&half rise=1 from=$&first_fall
+meas tran capture when v(xcore.xretimer_xsecond_y)=$&half fall=1 from=$&trelease
+if capture gt 0
+  let edge_from = capture - tclk
+  meas tran retiming_edge when v(xcore.clk)=$&half rise=1 from=$&edge_from
   meas tran set_low when v(xcore.set)=$&low fall=1 from=$&trelease
   meas tran setb_high when v(xcore.setb)=$&high rise=1 from=$&trelease
   if (retiming_edge gt 0) * (set_low gt 0) * (setb_high gt 0)
