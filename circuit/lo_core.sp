@@ -82,7 +82,7 @@ xfirst PRESET CLK first first_n PRESET VDD VSS tspc_fast
 xsecond first CLK SETB PRESET VDD VSS tspc_release
 
 * set line driver
-xsetn SET SETB VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4  $ releases stage 0 and the divider within the budget
+xsetn SET SETB VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4  $ releases stage 0 and the divider
 xsetp SET SETB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2  $ asserts only
 
 .ends preset_retimer
@@ -129,7 +129,7 @@ xpren2 in2 CLK VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4  $ same as the data devic
 * qn falls only when d is high at a clock edge, which the force input covers, so the
 * clocked pull-down is small. a large one would pull qn down at every rising clock edge
 * before y discharges.
-xoutp QN y VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4  $ release edge into the set line drivers
+xoutp QN y VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4  $ release edge into the output inverter
 xoutn1 QN CLK in3 VSS sg13_lv_nmos w=1u l=0.13u  $ see above
 xoutn2 in3 y VSS VSS sg13_lv_nmos w=1u l=0.13u  $ same as the clocked device
 
@@ -137,7 +137,7 @@ xoutn2 in3 y VSS VSS sg13_lv_nmos w=1u l=0.13u  $ same as the clocked device
 xforce QN FORCE VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4  $ beats the output pull-up while y still toggles
 
 * output inverter, skewed for the falling release edge of q
-xinvn Q QN VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2  $ next flop or the setb driver
+xinvn Q QN VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2  $ second flop's input stage
 xinvp Q QN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2  $ asserts only
 
 .ends tspc_fast
@@ -153,7 +153,8 @@ xmap b a VDD VDD sg13_lv_pmos w=24u l=0.13u ng=12  $ pulls c up through the slav
 
 * preset pair
 * it overrides the previous stage in both clock phases, so the set lines must be
-* released before the master opens after the retiming edge.
+* released before the master opens after the retiming edge. it is sized to hold the
+* master node against the previous stage's output inverter through the open master.
 xsetn a SETN VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2  $ stage 0 pull-down, idle elsewhere
 xsetp a SETP VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4  $ pull-up in stages 1 to 7, idle in stage 0
 
