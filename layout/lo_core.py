@@ -257,8 +257,9 @@ def arrange(groups, width=0):
     return {"rows": rows, "width": max(width, natural), "spans": spans}
 
 
-def row_cell(name, arranged, reach=None, widths=None):
-    """two facing rows of transistors over a channel of metal3 tracks; reach {net: [x]} extends a track"""
+def row_cell(name, arranged, reach=None, widths=None, shielded=False):
+    """two facing rows of transistors over a channel of metal3 tracks; reach {net: [x]} extends a track,
+    and shielded puts the wide tracks between grounded ones"""
     reach, widths = reach or {}, widths or {}
     cell = layout.create_cell(name)
     rows, width = arranged["rows"], arranged["width"]
@@ -277,11 +278,18 @@ def row_cell(name, arranged, reach=None, widths=None):
     for index in range(count):
         track_y.update({net: y for net, assigned in tracks.items() if assigned == index})
         y += TRACK
-    # wide tracks keep a track's width of space on each side, which keeps their coupling low
-    for net in [net for net in widths if net in spans]:
-        y += widths[net] / 2 + 0.5 - WIRE / 2
-        track_y[net] = y
-        y += widths[net] / 2 + 0.5 + WIRE / 2 + 0.24
+    wide = [net for net in widths if net in spans]
+    shields = []
+    # wide tracks keep a track's width of space on each side, which keeps their coupling low. shielded
+    # groups get a grounded track of the same width at each end, so that every track has two neighbours.
+    for net in ["ground"] * shielded + wide + ["ground"] * shielded:
+        size = widths.get(net, widths[wide[0]])
+        y += size / 2 + 0.5 - WIRE / 2
+        if net == "ground":
+            shields.append((y, size))
+        else:
+            track_y[net] = y
+        y += size / 2 + 0.5 + WIRE / 2 + 0.24
     base = y - TRACK + 0.65 + top_height
     height = base + ROW_BASE
 
@@ -299,14 +307,18 @@ def row_cell(name, arranged, reach=None, widths=None):
     canvas = Canvas(cell)
     for net, point in points:
         y, half = track_y[net], widths.get(net, WIRE) / 2
-        canvas.box("metal2", point.x - WIRE / 2, min(point.y, y - half + 0.12) - 0.145,
-                   point.x + WIRE / 2, max(point.y, y + half - 0.12) + 0.145)
+        end = y
+        if shielded and net in wide:
+            # a stub crosses the whole group, so that every net's stubs pass the same tracks
+            end = max(track_y[other] for other in wide) if point.y < y else min(track_y[other] for other in wide)
+        canvas.box("metal2", point.x - WIRE / 2, min(point.y, end - half + 0.12) - 0.145,
+                   point.x + WIRE / 2, max(point.y, end + half - 0.12) + 0.145)
         via(canvas, "via2", point.x, y, WIRE, 2 * half)
     for net, (left, right) in spans.items():
         half = widths.get(net, WIRE) / 2
         canvas.box("metal3", left, track_y[net] - half, right, track_y[net] + half)
     return {"cell": cell, "width": width, "height": height,
-            "tracks": {net: (track_y[net], *spans[net]) for net in spans},
+            "tracks": {net: (track_y[net], *spans[net]) for net in spans}, "shields": shields,
             "rails": (ROW_BASE + sum(RAIL) / 2, base - sum(RAIL) / 2)}
 
 
@@ -403,11 +415,14 @@ for n, net in enumerate(array_ports):
     while any(abs(x - other) < 1.0 for other in lo_columns + list(port_columns.values())):
         x += 1.0
     port_columns[net] = x
-# a lo track loads its phase a little more the higher it lies. opposite phases lie at mirrored heights,
-# so their load errors are equal and opposite and drop out of the third and fifth harmonics.
-array = row_cell("switch_array", arrange([(array_bottom, array_top)], row_width),
-                 {**{net: [x] for net, x in zip(lo_nets, lo_columns)}, **{net: [x] for net, x in port_columns.items()}},
-                 {lo_nets[k]: 0.8 for k in (0, 1, 2, 3, 7, 6, 5, 4)})
+# lo tracks from the bottom up. no track lies beside the phase before or after it, which switches against
+# it, and opposite phases lie at mirrored heights. every track runs the whole common span.
+LO_ORDER = [0, 2, 5, 7, 3, 1, 6, 4]
+array_plan = arrange([(array_bottom, array_top)], row_width)
+lo_ends = [end for net in lo_nets for end in array_plan["spans"][net]] + lo_columns
+array_reach = {net: [x, min(lo_ends), max(lo_ends)] for net, x in zip(lo_nets, lo_columns)}
+array_reach.update({net: [x] for net, x in port_columns.items()})
+array = row_cell("switch_array", array_plan, array_reach, {lo_nets[k]: 0.8 for k in LO_ORDER}, True)
 
 # control: the clock bus and the retimer in a row over the band, the dividers and the detector in a row above
 drawn_elsewhere = {f"x{kind}{k}" for kind in ("stage", "driver", "mixer") for k in range(8)}
@@ -689,7 +704,12 @@ for start, end, y, net in rails:
     x = left + 1.0 if net == "VSS" else right - 1.0
     canvas.box("metal1", min(start, x - 1.0), y - 0.4, max(end, x + 1.0), y + 0.4)
     via(canvas, "via1", x, y, 1.8, 0.7)
-# ground lines of the ring band, tied to the ground strap
+# ground lines of the ring band and the grounded end tracks of the switch array, tied to the ground strap
+lo_right = max(array["tracks"][net][2] for net in lo_nets)
+for y, width in array["shields"]:
+    canvas.box("metal3", left + 0.1, y - width / 2, lo_right, y + width / 2)
+    canvas.box("metal3", left + 0.1, y - 0.3, left + 1.9, y + 0.3)
+    via(canvas, "via2", left + 1.0, y, 1.8, 0.5)
 for y in shields:
     canvas.box("metal3", left + 0.1, y - WIRE / 2, row_width, y + WIRE / 2)
     canvas.box("metal3", left + 0.1, y - 0.3, left + 1.9, y + 0.3)
