@@ -69,6 +69,11 @@ Each entry is a failure met while designing a block or a bench, its cause and th
 - **Ring order with stage 0 in the middle.** Putting stage 0 at the row centre (order 2, 1, 3, 0, 4, 7, 5, 6) would have shortened the set line to it. Opposite phases stayed mirrored, but each phase then met another LO track height in the switch array, and the period-4 part of the rising edges rose from 0.10 to 0.27 ps at tt (edge_hrr3 63.3 dB). The order 0, 7, 1, 6, 2, 5, 3, 4 was kept.
 - **Unequal q nets.** With the ring connections on metal3 among the tree lanes, or packed 2.4 µm apart above or below them, edge_hrr3 and edge_hrr5 fell to 61 to 66 dB at tt. Over five such layouts the rising-edge errors followed the q-net capacitance at about 0.2 ps per fF. The lanes of q7 and q0, and of q3 and q4, each a pair that switches in opposite directions at one clock edge, coupled by about 1 fF, which loads phases 0 and 4 alike and so lands in the period-2 and period-4 parts. Grounded metal3 lines between the ring lanes and every ring drop taken up to the top ring lane made the eight q nets equal within 0.3 fF, for 6 fF more on each.
 - **Start-up at ss_hot.** With 16 to 57 % less wire on CLK, CLKB, SETB and SET, every phase of the drawn core now rises once or twice after release at ss_hot, where some phases never rose before, but none completes three rises one LO period apart (good_phases 0 at all four release points). core_startup at ss_hot stays open.
+- **LO loads of 96 to 122 fF.** Each LO track in the switch array ran only from its own first unit or route to its last, so the tracks were 155 to 176 µm long, and the order 0, 1, 2, 3, 7, 6, 5, 4 left phases 0 and 4 without the neighbour that switches against them (1.4 fF against 5.7 fF for the other adjacent pairs). The rising edges at ss_hot spread from −1.74 to +1.17 ps, and edge_hrr3 and edge_hrr5 read 63.6 and 63.6 dB at ss_hot and 63.4 and 62.2 dB at ss_cold. Every LO track now runs one common span, in the order 0, 2, 5, 7, 3, 1, 6, 4, where no track lies beside either phase that switches with it and opposite phases keep mirrored heights, with a grounded track of the same width at each end of the group. The eight loads are 149.7 to 150.8 fF.
+- **LO loads rising with track height.** With the new order and common span but stubs that stop at their own track, the loads ran from 106 fF on the lowest track to 133 fF on the highest, because a bottom-row gate stub runs 0.24 µm from the top row's stubs, which cross the whole group, while a top-row stub has its nearest neighbours 0.74 µm away. Every LO stub now crosses the whole group, which costs about 30 fF on each phase and leaves 1.2 fF of spread.
+- **Ground lines between every LO track, not kept.** A 0.26 µm grounded line 0.5 µm from each side of every LO track made the loads equal within 1 fF as well, but at 161 fF each, 11 fF more than the grounded end tracks.
+- **Script variable reused.** A loop variable named width replaced the row's width in the row drawing function, so the rails, wells and taps of every row were drawn 0.8 µm wide, and DRC and LVS failed on every row. The loop now uses its own name.
+- **Open: edge_hrr3 65.5 dB at the slow corners.** With equal LO loads, edge_hrr3 reads 65.57 dB at ss_hot and 65.49 dB at ss_cold (`signoff sim signoff/lo_core.toml edges --corner ss_hot,ss_cold -j 2`), and the other edge rows hold. Two causes remain. The tap nets carry unequal wire (tap0 35 fF to the ring divider, tap1 15 fF to the overlap detector, 6.5 fF on the others), and copies of the extracted edge deck gave 67.7 and 68.2 dB with ground capacitors that brought every tap to tap0's load, and 68.7 and 68.9 dB with the wire of tap0 and tap1 cut to that of the others. The rest is the clock drift still settling in the measured window: at ss_cold a phase's delay still changes by 2.5 ps between the two measured LO periods, and the clock period by 0.3 ps, so the steady-drift correction leaves a ramp across the phases with a step at the phase launched first (phase 7).
 
 ## Whole receiver
 
