@@ -73,6 +73,7 @@ Each entry is a failure met while designing a block or a bench, its cause and th
 - **LO loads rising with track height.** With the new order and common span but stubs that stop at their own track, the loads ran from 106 fF on the lowest track to 133 fF on the highest, because a bottom-row gate stub runs 0.24 µm from the top row's stubs, which cross the whole group, while a top-row stub has its nearest neighbours 0.74 µm away. Every LO stub now crosses the whole group, which costs about 30 fF on each phase and leaves 1.2 fF of spread.
 - **Ground lines between every LO track, not kept.** A 0.26 µm grounded line 0.5 µm from each side of every LO track made the loads equal within 1 fF as well, but at 161 fF each, 11 fF more than the grounded end tracks.
 - **Script variable reused.** A loop variable named width replaced the row's width in the row drawing function, so the rails, wells and taps of every row were drawn 0.8 µm wide, and DRC and LVS failed on every row. The loop now uses its own name.
+- **Spaced monitor tap tracks, not kept.** Giving tap0 and tap1 spaced tracks of their own in the monitor row brought tap0 from 35 to 28.4 fF but raised tap1 from 15.4 to 17.1 fF and the core's height by 2.5 µm, still far from the 6.5 fF of the idle taps.
 - **Open: edge_hrr3 65.5 dB at the slow corners.** With equal LO loads, edge_hrr3 reads 65.57 dB at ss_hot and 65.49 dB at ss_cold (`signoff sim signoff/lo_core.toml edges --corner ss_hot,ss_cold -j 2`), and the other edge rows hold. Two causes remain. The tap nets carry unequal wire (tap0 35 fF to the ring divider, tap1 15 fF to the overlap detector, 6.5 fF on the others), and copies of the extracted edge deck gave 67.7 and 68.2 dB with ground capacitors that brought every tap to tap0's load, and 68.7 and 68.9 dB with the wire of tap0 and tap1 cut to that of the others. The rest is the clock drift still settling in the measured window: at ss_cold a phase's delay still changes by 2.5 ps between the two measured LO periods, and the clock period by 0.3 ps, so the steady-drift correction leaves a ramp across the phases with a step at the phase launched first (phase 7).
 
 ## Whole receiver
