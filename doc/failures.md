@@ -57,7 +57,7 @@ Each entry is a failure met while designing a block or a bench, its cause and th
 - **Split trip points against the duty correction.** With the duty-corrected bias, the split bus input stage (11 and 9 µm pMOS) moved the CLK and CLKB duty cycles apart. The stage is symmetric now, and the top-level park alone sets the bus state at DC.
 - **A step at the start of a bench clock.** A pulse source whose value at time zero differs from its operating-point value puts a 0.6 V differential step through the AC coupling, which held the tail-free stages in saturation for a whole 4 ns run. The clock gain bench starts its clock at its mean, as the start-up bench does.
 - **No operating point with the ring released.** With PRESET held low by a plain source, the clock gain bench found no operating point at ss_cold (transient op failed, timestep too small), because the free ring has many DC solutions. The bench holds PRESET high, so the ring rests in its preset state.
-- **Start-up at ss_cold lost to the solver setting.** On the extracted core at 3.47 GHz, `signoff sim signoff/lo_core.toml startup --corner ss_cold` gave 0 good phases at every release: every phase stayed high for about two clock periods (0.54 to 0.85 ns), and phase 1's first period read 2.50 ns. The run took about 19 ps steps (reltol 1e-3, trtol 20, 20 ps cap, KLU), so the 70 to 100 ps clock edges were sampled by four or five points. A copy of the same deck and extracted netlist under build/ with reltol 1e-4, trtol 7, a 5 ps cap and the default solver gives 8 good phases at releases 0, 0.25, 0.5 and 0.75, with every phase high for one clock period from the first token on. The failure is numerical, and the design was not changed for it. The row needs the start-up deck at the tighter setting (about 2.2 CPU-minutes a run instead of 1.1).
+- **Start-up at ss_cold lost to the solver setting.** On the extracted core at 3.47 GHz, `signoff sim signoff/lo_core.toml startup --corner ss_cold` gave 0 good phases at every release: every phase stayed high for about two clock periods (0.54 to 0.85 ns), and phase 1's first period read 2.50 ns. The run took about 19 ps steps (reltol 1e-3, trtol 20, 20 ps cap, KLU), so the 70 to 100 ps clock edges were sampled by four or five points. A copy of the same deck and extracted netlist under build/ with reltol 1e-4, trtol 7, a 5 ps cap and the default solver gives 8 good phases at releases 0, 0.25, 0.5 and 0.75, with every phase high for one clock period from the first token on. Either change alone also gives 8 at release 0: a 5 ps cap with the other settings kept (2.0 CPU-minutes a run against 1.1) or reltol 1e-4 and trtol 7 with the 20 ps cap and KLU (2.6 CPU-minutes). The failure is numerical, and the design was not changed for it.
 - **Larger clock bus at 3.83 GHz.** At ss_hot the drawn bus gives CLK edges of 84 ps rising and 70 ps falling (10 to 90 %) in the margin bench, slower than on the clock gain bench, and the ring loses the token (0 good phases also at reltol 1e-4 and a 5 ps cap). Each bus stage only passes the edge rate it gets: the input stage sees 0.18 to 0.94 V on CKP and swings 0.04 to 1.04 V with 100 ps edges. The whole chain 1.5 times wider (input 9/18, predriver 18/36, drivers 48/96 and 42/84 µm) loaded CKP and the input stage further, so CKP swung 0.21 to 0.91 V and CLKB reached only 1.07 V, and the token was still lost. It was not kept.
 - **Faster slave and output inverter at 3.83 GHz.** In the failing margin run at ss_hot a slave node fell 87 ps after CLK and then stalled near mid-supply when the slave closed, so the token was lost two stages after release. The slave nMOS went from 12 to 18 µm and the output inverter from 12/30 to 16/40 µm. The ring then toggled at ss_hot and ss_cold but still missed edges (good_phases 0, slave_delay_ps 343 and 352 at release 0), and with reltol 1e-4 and a 5 ps cap at ss_hot it lost the token again (slave_delay_ps 1000). The wider devices load CLK and the q nets as much as they add drive, so they were not kept. core_margin at ss_hot and ss_cold stays open.
 - **Larger bus coupling capacitors at 3.83 GHz.** Coupling clock_rx into CKP and CKN through 0.3 pF instead of 0.15 pF, to lose less swing in front of the bus input stage, left the margin bench at 0 good phases at ss_hot and ss_cold (slave_delay_ps 336 and 346, release 0). It was not kept.
