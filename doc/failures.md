@@ -61,6 +61,15 @@ Each entry is a failure met while designing a block or a bench, its cause and th
 - **Larger clock bus at 3.83 GHz.** At ss_hot the drawn bus gives CLK edges of 84 ps rising and 70 ps falling (10 to 90 %) in the margin bench, slower than on the clock gain bench, and the ring loses the token (0 good phases also at reltol 1e-4 and a 5 ps cap). Each bus stage only passes the edge rate it gets: the input stage sees 0.18 to 0.94 V on CKP and swings 0.04 to 1.04 V with 100 ps edges. The whole chain 1.5 times wider (input 9/18, predriver 18/36, drivers 48/96 and 42/84 µm) loaded CKP and the input stage further, so CKP swung 0.21 to 0.91 V and CLKB reached only 1.07 V, and the token was still lost. It was not kept.
 - **Faster slave and output inverter at 3.83 GHz.** In the failing margin run at ss_hot a slave node fell 87 ps after CLK and then stalled near mid-supply when the slave closed, so the token was lost two stages after release. The slave nMOS went from 12 to 18 µm and the output inverter from 12/30 to 16/40 µm. The ring then toggled at ss_hot and ss_cold but still missed edges (good_phases 0, slave_delay_ps 343 and 352 at release 0), and with reltol 1e-4 and a 5 ps cap at ss_hot it lost the token again (slave_delay_ps 1000). The wider devices load CLK and the q nets as much as they add drive, so they were not kept. core_margin at ss_hot and ss_cold stays open.
 - **Larger bus coupling capacitors at 3.83 GHz.** Coupling clock_rx into CKP and CKN through 0.3 pF instead of 0.15 pF, to lose less swing in front of the bus input stage, left the margin bench at 0 good phases at ss_hot and ss_cold (slave_delay_ps 336 and 346, release 0). It was not kept.
+- **Open: bus edges too slow for 3.83 GHz at the slow corners.** In copies of the margin deck at ss_hot (release 0, reltol 1e-4, trtol 7, 5 ps cap), the bus drivers of the extracted core were cut off and CLK and CLKB driven by complementary rail-to-rail sources with equal 10 to 90 % edges. The ring runs with the same retimer at 35 and 45 ps edges and loses the token at 60 and 80 ps, while the drawn bus gives 70 to 84 ps at ss_hot and 63 to 77 ps at ss_cold with a duty cycle of 0.47 to 0.52 and crossings within 10 ps. Duty and overlap are therefore not the cause. The bus must deliver about 45 ps edges at ss_hot, and none of the sizings above does.
+
+| CLK and CLKB edge, 10 to 90 % | good_phases | slave_delay_ps | set_delay_ps |
+|---|---|---|---|
+| 35 ps | 8 | 91.7 | 143.3 |
+| 45 ps | 8 | 99.9 | 147.6 |
+| 60 ps | 0 | 1000 | 154.1 |
+| 80 ps | 0 | 1000 | 168.6 |
+| drawn bus | 0 | 304.9 | 177.3 |
 
 ## lo_core layout
 
