@@ -62,8 +62,9 @@ coverlap overlap 0 20f
 
 .control
 set num_threads=1
-* the step follows the truncation error up to a 20 ps cap, as in the whole receiver
-tran 5p $&tstop 0 20p
+* a 5 ps cap, because with 20 ps the drawn ring at ss_cold took 4 or 5 points a clock edge and
+* lost phases that it keeps at reltol 1e-4
+tran 5p $&tstop 0 5p
 
 * a phase is good with three rises one lo period apart, two high times of one clock
 * period, and a full swing. the tolerance is 2 % of the lo period. the window opens one
