@@ -48,13 +48,12 @@ mismatch: rtl python layout
 	@case "$(HARM)" in 3|5) ;; *) echo "HARM must be 3 or 5"; exit 1;; esac
 	$(SIGNOFF) sim $(CONFIG) agreement --corner tt --out build/mismatch | grep -E "hrr$(HARM)_db|sample|SIGNOFF|error" 
 
-# random edge error of the drawn core over 20 seeds against its nominal run, and the predicted sigma,
+# random edge error of the drawn core over 20 seeds against the nominal run that comes with them, and the predicted sigma,
 # at the three corners; the record is committed, and the model scales its edge draws up to it
 EDGE_CORNERS := tt ss_hot ss_cold
 edges: python extract
 	@for corner in $(EDGE_CORNERS); do \
-		$(SIGNOFF) sim signoff/lo_core.toml edges --corner $$corner $(if $(JOBS),-j $(JOBS)) --out build/edges/$$corner/nominal && \
-		$(SIGNOFF) sim signoff/lo_core.toml edges --corner $$corner --samples 20 $(if $(JOBS),-j $(JOBS)) --out build/edges/$$corner/seeds || exit 1; done
+		$(SIGNOFF) sim signoff/lo_core.toml edges --corner $$corner --samples 20 $(if $(JOBS),-j $(JOBS)) --out build/edges/$$corner || exit 1; done
 	$(SIGNOFF) sim bench/sensitivity.toml sensitivity --corner $(subst $(eval) ,$(comma),$(EDGE_CORNERS)) $(if $(JOBS),-j $(JOBS)) --out build/edges/sensitivity
 	$(PYTHON) -m moulin.edges record moulin/edge_sampled.csv build/edges $(EDGE_CORNERS)
 
