@@ -75,6 +75,8 @@ Each entry is a failure met while designing a block or a bench, its cause and th
 - **Ground lines between every LO track, not kept.** A 0.26 µm grounded line 0.5 µm from each side of every LO track made the loads equal within 1 fF as well, but at 161 fF each, 11 fF more than the grounded end tracks.
 - **Script variable reused.** A loop variable named width replaced the row's width in the row drawing function, so the rails, wells and taps of every row were drawn 0.8 µm wide, and DRC and LVS failed on every row. The loop now uses its own name.
 - **Spaced monitor tap tracks, not kept.** Giving tap0 and tap1 spaced tracks of their own in the monitor row brought tap0 from 35 to 28.4 fF but raised tap1 from 15.4 to 17.1 fF and the core's height by 2.5 µm, still far from the 6.5 fF of the idle taps.
+- **Dummy tap columns over the control rows, not kept.** The metal4 columns of the idle taps were carried on, unjoined, up to the height of the monitor taps' tracks in the far control row, across the band's tree and link lanes and through both control rows. tap2 to tap7 rose from 6.5 fF to 9.8 to 12.2 fF, but the rising edge of phase 0 came 4.5 ps late and the falling edge of phase 7 1.7 ps late, and edge_hrr3 fell to 51.0 dB at ss_hot and 51.7 dB at ss_cold (`signoff sim signoff/lo_core.toml edges --corner ss_hot,ss_cold -j 2`). The switching taps couple into the lanes and control tracks that they cross. The error sits at phase 0, the preset phase, which points to the set line (SET) on its band lane and far-row track, but the path was not traced further. Tap dummies must stay out of the band's lanes and the control rows.
+- **Ring divider reversed beside the detector, not kept.** With the ring divider's stages in reverse order, its input stage sat beside the overlap detector, and tap0 crossed on its band lane to a column next to that of tap1, so its far-row track shrank from 67 to 19 µm. tap0 fell only from 35.0 to 32.9 fF, because the 53 µm band lane and the column through the near row add back most of what the track lost, and tap1 rose from 15.4 to 17.6 fF from the 1 µm spacing between the two columns. The far row slid left and the core grew from 219 to 223 µm wide. With the dummy columns above in the same layout, edge_hrr3 read 50.9 dB at ss_hot (`signoff sim signoff/lo_core.toml edges --corner ss_hot -j 1`). The unchanged layout gives 65.57 dB at ss_hot with the same command.
 - **Open: edge_hrr3 65.5 dB at the slow corners.** With equal LO loads, edge_hrr3 reads 65.57 dB at ss_hot and 65.49 dB at ss_cold (`signoff sim signoff/lo_core.toml edges --corner ss_hot,ss_cold -j 2`), and the other edge rows hold. Two causes remain. The tap nets carry unequal wire (tap0 35 fF to the ring divider, tap1 15 fF to the overlap detector, 6.5 fF on the others), and copies of the extracted edge deck gave 67.7 and 68.2 dB with ground capacitors that brought every tap to tap0's load, and 68.7 and 68.9 dB with the wire of tap0 and tap1 cut to that of the others. The rest is the clock drift still settling in the measured window: at ss_cold a phase's delay still changes by 2.5 ps between the two measured LO periods, and the clock period by 0.3 ps, so the steady-drift correction leaves a ramp across the phases with a step at the phase launched first (phase 7).
 
 ## Whole receiver
