@@ -105,14 +105,13 @@ make test         # measurement code tests (pytest)
 | `make typical` | builds rx_ctrl and runs the channel bench at tt (gain, HRR3, HRR5, blocker loss, power) |
 | `make corners` | the channel bench at every corner |
 | `make mismatch HARM=3` | the agreement bench at its three fixed mismatch seeds (channel windows A and B and the model at each seed's own draws), printing HRR3 (or HRR5) |
-| `make edges` | the LO edge bench over 20 mismatch seeds at tt and ss_cold on the extracted core, the pooled rms, and the sigma predicted from per-device sensitivities on the schematic (`bench/sensitivity.toml`) |
+| `make edges` | the LO edge bench over 20 mismatch seeds and the nominal run at tt, ss_hot and ss_cold on the extracted core, the random edge error (each seed's sixteen edges less the nominal run's), and the sigma that the per-device sensitivities of the extracted core predict (`bench/sensitivity.toml`); writes `moulin/edge_sampled.csv`, which the model reads |
 | `make layout extract` | draws lo_core (`build/layout/lo_core.gds`), then DRC, LVS and capacitance extraction, and writes the extracted netlist `build/extracted/lo_core.spice` that the model bench reads |
 | `make crossed` | each block's shortest bench at the crossed corners of `bench/crossed.toml` |
 | `make nodeset` | remakes `bench/receiver_nodeset.inc`, the preset-state operating point that every whole-receiver deck starts from, after any block changes |
 | `make test` | pytest of the measurement code |
 | `make signoff` | `signoff run` on each configuration |
-| `make budget` | the model bench at tt (`signoff sim ... model`), then its error and noise budgets as tables |
-| `make sensitivities` | per-device LO edge sensitivities on the lo_core schematic at the four corners, written to `moulin/edge_sensitivities.csv`, which the model reads |
+| `make budget` | the model bench at tt (`signoff sim ... model`), then its error and noise budgets as tables; the bench makes its own edge sensitivities on the extracted core |
 | `make edge-weights` | two channel runs at tt with one LO net loaded, against the model (`doc/edge_weights.md`) |
 | `make ctrl-bench` | the self-checking rx_ctrl testbench in Icarus (`tb/rx_ctrl_tb.sv`), printing failures and unknown outputs |
 | `make flow` | the OpenROAD flow on rx_ctrl (`flow/rx_ctrl.sh`) in `build/flow/rx_ctrl`, printing setup and hold slack and violations |
