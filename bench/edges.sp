@@ -6,7 +6,7 @@
 .param tclk=288.07p
 .param tedge=50p
 .param trelease={6*tclk}
-.param tstart={trelease+30*tclk}
+.param tstart={trelease+10*tclk}
 .param tstop={tstart+17*tclk}
 .csparam tclk={tclk}
 .csparam tstart={tstart}
