@@ -43,6 +43,7 @@ Each entry is a failure met while designing a block or a bench, its cause and th
 - **Edge attempt 3, 0.2 µm pMOS, and a three-inverter LO driver.** The 0.2 µm gates slowed node c and the master until the token was lost at tt. A third inverter added about 0.5 ps of its own pMOS terms (1.25 ps). Neither was kept. The 0.5 ps edge budget stays open.
 - **Overlap divider moved once after release.** The first overlap divider was forced to Q high like the RING divider, and stages whose clock rested high flipped when the preset was released. Its stages are now cleared to Q low by SETB and carry a weak keeper.
 - **Clock drift read as edge error.** The clock receiver's coupling capacitors still drift by about 0.08 ps a slot at ss_cold when the edges are measured, which showed as a ramp across the eight phases. The edge bench measures two LO periods and removes a steady drift.
+- **Edge window moved later, not kept.** With the tail-free clock receiver a stage's delay still moved by 1.25 to 2.5 ps between the two measured LO periods at ss_cold, 10 clock periods after the release, and the steady-drift correction left a ramp across the phases. Measuring 30 clock periods after the release brought every rising-edge error within ±0.12 ps, but the nominal vector's HRR3 went from 65.5 to 65.0 dB at ss_hot and 64.4 dB at ss_cold (`signoff sim signoff/lo_core.toml edges`), because what is left sits on the falls of phases 0 to 2, whose tap nets carry 35 and 15 fF against 6.5 fF on the others. Every edge run cost 1.6 times as much, so the window stays at 10 clock periods. The random edge error of `make edges` is taken against the nominal run of the same deck, so a drift common to both drops out of it.
 - **Forced adjacent pair lost at the slow corners.** The overlap bench starts the ring from two adjacent tokens with no preset, and at ss_hot and ss_cold the pair collapses to one token in the first nanosecond, while the clock chain is still starting. The case holds at tt and ff_cold.
 - **Start-up lost on the extracted core at the slow corners.** With 83 fF of drawn wire, SETB still rose after stage 1's master had opened, and the stage's preset pull-up held the master node at 0.65 V against the incoming token. Stronger SET and SETB buffers did not help, because the retimer output itself is late at ss_hot.
 - **Open: retimer too slow at the slow corners of the drawn core.** Clock-to-Q plus setup is 202.5 ps against 144 ps at ss_hot, and the extracted core does not start at ss_hot and ss_cold. On the schematic the sweep lost the token in 10 of 21 releases at ss_cold and in one at ss_hot, and since clock_rx's second and third stages were enlarged (below) it loses none at any corner (`.ci/run` of commit 2056cbd).
