@@ -132,7 +132,7 @@ Results of `make` targets land in `build/`, and every target that needs them ins
 | `circuit/bias.sp` | IBIAS mirrors (20 µA sinks), constant-gm reference on a 2 kΩ rppd with its start-up, VDD/4 and VDD/2 references | 34.7 µA in each reference branch, 0.14 mA in the dividers (`bench/bias_op.sp`, tt) | 0.3 mA |
 | `circuit/moulin_rx.sp` | top level, rx_ctrl co-simulation, its PRESET driver (RSTN also presets the ring, as the logic's reset does) and the clock park held in reset | | |
 
-lo_core is drawn by `layout/lo_core.py` with the kit's nMOS and pMOS PCells, 186.0 × 145.4 µm (0.0270 mm²). The switch array is two facing rows of 112 units with the phases interleaved 0, 7, 1, 6, 2, 5, 3, 4 and the upper row mirrored, so every phase's centroid sits at the array centre. The eight stages are one cell placed eight times, each flip-flop over its mirrored LO inverter, fed by H-trees for CLK, CLKB and SETB with equal leaves. The ring connections run on metal3 just over the stages, between grounded metal3 lines, and the trees on metal5 above them. The eight q nets then carry equal wire (34.4 to 34.7 fF), and none couples to the q net that switches against it, which matters because 1 fF on one q net moves its LO edges by about 0.2 ps. The clock bus and the retimer sit in a row over the tree roots, and the ring monitor and the overlap detector in a row above. The wire capacitance on CLK, CLKB, SETB and SET (the sum of the capacitors on each net in `build/extracted/lo_core.spice` after `make layout extract`) is 97, 93, 67 and 24 fF, against 116, 112, 83 and 56 fF with the earlier single control row above a band of 1.2 µm lanes. The eight LO routes are equal: metal4, 0.8 µm wide, 30.66 µm long, 4 + 4 Via3, 7.87 Ω end to end (metal4 at 0.088 Ω/sq and 9 Ω a Via3). The part from each driver's track to its switch track, as `make layout` prints it, runs from 6.21 Ω (LO4) to 7.78 Ω (LO0), about 0.17 ps of spread with 110 fF of load, which the capacitance-only extraction does not simulate. The extracted LO loads are 97 to 121 fF, but their period-2 and period-4 patterns, the ones that reach HRR3 and HRR5, are 0.37 and 0.03 fF. `doc/lo_core_layout.png` shows the cell.
+lo_core is drawn by `layout/lo_core.py` with the kit's nMOS and pMOS PCells, 219.0 × 154.4 µm (0.0338 mm²). The switch array is two facing rows of 112 units with the phases interleaved 0, 7, 1, 6, 2, 5, 3, 4 and the upper row mirrored, so every phase's centroid sits at the array centre. The eight LO tracks over the array run one common span in the order 0, 2, 5, 7, 3, 1, 6, 4 between two grounded end tracks, so no track lies beside the phase that switches against it, and every gate stub crosses the whole group. The eight LO nets then carry 149.6 to 150.8 fF (the sum of the capacitors on each net in `build/extracted/lo_core.spice` after `make layout extract`), against 96 to 122 fF with tracks of their own length. The eight stages are one cell placed eight times, each flip-flop over its mirrored LO inverter, fed by H-trees for CLK, CLKB and SETB with equal leaves. The ring connections run on metal3 just over the stages, between grounded metal3 lines, and the trees on metal5 above them, so the eight q nets carry equal wire (37.7 to 38.2 fF), and none couples to the q net that switches against it, which matters because 1 fF on one q net moves its LO edges by about 0.2 ps. The clock bus and the retimer sit in a row over the tree roots, and the ring monitor and the overlap detector in a row above. CLK, CLKB, SETB and SET carry 111, 110, 77 and 26 fF. The tap nets are not equal: tap0 and tap1, which feed the RING divider and the overlap detector, carry 35.0 and 15.4 fF against 6.4 to 6.5 fF on the others, and this is what is left of the nominal edge error at the slow corners (`doc/failures.md`). The eight LO routes are equal: metal4, 0.8 µm wide, 32.70 µm long, 4 + 4 Via3, 8.10 Ω end to end (metal4 at 0.088 Ω/sq and 9 Ω a Via3). The part from each driver's track to its switch track, as `make layout` prints it, runs from 6.44 Ω (LO4) to 8.01 Ω (LO0), about 0.24 ps of spread with 150 fF of load, which the capacitance-only extraction does not simulate. `doc/lo_core_layout.png` shows the cell.
 
 ![lo_core layout](doc/lo_core_layout.png)
 
