@@ -46,8 +46,8 @@ Each entry is a failure met while designing a block or a bench, its cause and th
 - **Edge window moved later, not kept.** With the tail-free clock receiver a stage's delay still moved by 1.25 to 2.5 ps between the two measured LO periods at ss_cold, 10 clock periods after the release, and the steady-drift correction left a ramp across the phases. Measuring 30 clock periods after the release brought every rising-edge error within ±0.12 ps, but the nominal vector's HRR3 went from 65.5 to 65.0 dB at ss_hot and 64.4 dB at ss_cold (`signoff sim signoff/lo_core.toml edges`), because what is left sits on the falls of phases 0 to 2, whose tap nets carry 35 and 15 fF against 6.5 fF on the others. Every edge run cost 1.6 times as much, so the window stays at 10 clock periods. The random edge error of `make edges` is taken against the nominal run of the same deck, so a drift common to both drops out of it.
 - **Forced adjacent pair lost at the slow corners.** The overlap bench starts the ring from two adjacent tokens with no preset, and at ss_hot and ss_cold the pair collapses to one token in the first nanosecond, while the clock chain is still starting. The case holds at tt and ff_cold.
 - **Start-up lost on the extracted core at the slow corners.** With 83 fF of drawn wire, SETB still rose after stage 1's master had opened, and the stage's preset pull-up held the master node at 0.65 V against the incoming token. Stronger SET and SETB buffers did not help, because the retimer output itself is late at ss_hot.
-- **Open: retimer too slow at the slow corners of the drawn core.** Clock-to-Q plus setup is 202.5 ps against 144 ps at ss_hot, and the extracted core does not start at ss_hot and ss_cold. On the schematic the sweep lost the token in 10 of 21 releases at ss_cold and in one at ss_hot, and since clock_rx's second and third stages were enlarged (below) it loses none at any corner (`.ci/run` of commit 2056cbd).
-- **Open: drawn ring too slow at the slow corners.** The model's edge deck starts the extracted ring from one token after a 40-period settling run of the clock receiver in the preset state, so that CLK and CLKB swing fully from the first edge. At ss_hot and ss_cold the stage outputs still switch 120, 130 and then 154 ps after the clock's rising edge against a 144 ps half period, and the next stage misses an edge, while the same start with a 400 ps clock runs the ring (rises 182 to 185 ps after the launching edge). The drawn flip-flops with their clock bus loads, and not only the retimer, therefore miss 3.47 GHz at the slow corners, where the schematic with estimated wire loads still meets it. No fix is in place.
+- **Retimer too slow at the slow corners of the drawn core.** Clock-to-Q plus setup was 202.5 ps against 144 ps at ss_hot, and the extracted core did not start at ss_hot and ss_cold. The second retimer flop now drives SETB from its own 32 µm output stage, with SET one 12/4 µm inverter after it and 1 µm clocked pull-downs, since a large one pulls the output down at every clock edge. With the faster clock bus and ring below, the drawn core starts at every corner at 3.47 GHz, but SET and SETB are still released 131 to 137 ps after the retiming edge at tt and 143 to 177 ps at ss_hot and ss_cold with a 3.83 GHz clock, against 100 ps (set_delay in `signoff/pending`). A 48 µm SETB output stage with a 24 µm evaluate stack gained nothing, because its larger input slowed the flop's internal nodes.
+- **Drawn ring too slow at the slow corners.** Started from one token with a settled clock, the extracted stages switched 120, 130 and then 154 ps after the clock edge at ss_hot and ss_cold against a 144 ps half period, and the next stage missed an edge. The master pass gate went from 4/6 to 8/12 µm, the master inverter from 8/16 to 12/24 µm and the slave pass gate from 8/12 to 12/20 µm, with clock_rx and the bus made faster (above), and the drawn core now runs at every corner at 3.47 GHz. With the old preset pair the doubled pass gate won against stage 1's preset pull-up while preset was held (its master node fell to 0.03 V), so the preset pair went from 2/4 to 6/12 µm. With the old sizes and a stronger bus each stage at ss_hot was slower than the one before (107, 112, 115 ps) and the token died.
 - **Clock park, tried and not kept.** Parking the bus at clk high while PRESET is asserted lets the preset pairs act and let go with every master closed, and a restart sync then starts the bus in a half period where the parked predriver outputs already rest at their parked levels. With the second and third stages of clock_rx enlarged to 4/8 and 5/10 µm and a sync of one flop and three latches clocked from the fourth stage, the schematic started at every corner and release phase, and the 2 ps sweep lost 3 of 21 releases at ss_cold near the sampling point, against 10 with the retimer (`signoff sim` runs outside CI). Drawn, the sync's nets carried 20 to 40 fF each. Every latch then needed two half periods to switch at ss_hot and the park was let go in steps, so the extracted core still did not start at ss_hot and ss_cold, and the retimer was kept.
 - **Earlier forms of the park.** A NAND and NOR fourth stage lost the clock at ss_hot, where every self-biased stage of clock_rx has a gain near one at 3.47 GHz and ckp swung only 0.18 to 0.94 V. Series devices in the predrivers shortened the low phase of clk from about 140 to 90 ps at ss_hot. Latches clocked from ckp or from a small copy of the fourth stage saw too little swing there. Two inverters in a chain put a quarter period between a latch's two clocks, and separate latches for run and park let them go in different half periods. The park needs a sync drawn as one compact cell with about twice that drive.
 - **lo_core dead at a crossed corner.** At ss, 1.14 V and −40 °C with rppd and MIM at their low extremes (ss_cold_passives) the clock chain did not toggle and start-up gave 0 good phases, because each self-biased stage of clock_rx had a gain near one at 3.47 GHz there. Its second stage went from 3/6 to 4/8 µm and its third from 3/6 to 5/10 µm, and lo_core starts at every crossing.
@@ -60,6 +60,9 @@ Each entry is a failure met while designing a block or a bench, its cause and th
 - **No operating point with the ring released.** With PRESET held low by a plain source, the clock gain bench found no operating point at ss_cold (transient op failed, timestep too small), because the free ring has many DC solutions. The bench holds PRESET high, so the ring rests in its preset state.
 - **Start-up at ss_cold lost to the solver setting.** On the extracted core at 3.47 GHz, `signoff sim signoff/lo_core.toml startup --corner ss_cold` gave 0 good phases at every release: every phase stayed high for about two clock periods (0.54 to 0.85 ns), and phase 1's first period read 2.50 ns. The run took about 19 ps steps (reltol 1e-3, trtol 20, 20 ps cap, KLU), so the 70 to 100 ps clock edges were sampled by four or five points. A copy of the same deck and extracted netlist under build/ with reltol 1e-4, trtol 7, a 5 ps cap and the default solver gives 8 good phases at releases 0, 0.25, 0.5 and 0.75, with every phase high for one clock period from the first token on. Either change alone also gives 8 at release 0: a 5 ps cap with the other settings kept (2.0 CPU-minutes a run against 1.1) or reltol 1e-4 and trtol 7 with the 20 ps cap and KLU (2.6 CPU-minutes). The failure is numerical, and the design was not changed for it.
 - **Larger clock bus at 3.83 GHz.** At ss_hot the drawn bus gives CLK edges of 84 ps rising and 70 ps falling (10 to 90 %) in the margin bench, slower than on the clock gain bench, and the ring loses the token (0 good phases also at reltol 1e-4 and a 5 ps cap). Each bus stage only passes the edge rate it gets: the input stage sees 0.18 to 0.94 V on CKP and swings 0.04 to 1.04 V with 100 ps edges. The whole chain 1.5 times wider (input 9/18, predriver 18/36, drivers 48/96 and 42/84 µm) loaded CKP and the input stage further, so CKP swung 0.21 to 0.91 V and CLKB reached only 1.07 V, and the token was still lost. It was not kept.
+- **Small data inverter for the next stage.** A separate 3/6 µm inverter on the slave node to drive the ring link took 70 ps, and a larger one beat the preset pull-up. Not kept.
+- **Slave node fall tail at tt.** The node crossed mid-supply 41 ps after CLK but reached 10 % only after 150 to 250 ps, because the output inverter kicked it back to about 0.15 V. A 12 µm slave nMOS and master inverter nMOS bring it to 88 ps. The slave node still overshoots to 1.24 to 1.30 V at tt by clock feedthrough.
+- **One inverter from the slave node to the switches, three attempts.** The per-finger sensitivities favour it: the flip-flop output inverter makes 58 % of the edge variance at ss_hot and 59 % at ss_cold, and the rest sums to 0.37 ps. At today's sizes (schematic, ss_hot, 3.47 GHz) LO1 peaked at 0.57 V and the token was lost. With the master and slave doubled it peaked at 0.60 V. Drawn, with the preset polarity swapped so that stage 0 is pulled high and stages 1 to 7 low by SET, the new SET path loaded the retimer, SET was released 117 ps after the edge, and the token was lost. The LO edge therefore still passes the flip-flop output inverter and the LO inverter (one_inverter in `signoff/pending`).
 - **Faster slave and output inverter at 3.83 GHz.** In the failing margin run at ss_hot a slave node fell 87 ps after CLK and then stalled near mid-supply when the slave closed, so the token was lost two stages after release. The slave nMOS went from 12 to 18 µm and the output inverter from 12/30 to 16/40 µm. The ring then toggled at ss_hot and ss_cold but still missed edges (good_phases 0, slave_delay_ps 343 and 352 at release 0), and with reltol 1e-4 and a 5 ps cap at ss_hot it lost the token again (slave_delay_ps 1000). The wider devices load CLK and the q nets as much as they add drive, so they were not kept. core_margin at ss_hot and ss_cold stays open.
 - **Larger bus coupling capacitors at 3.83 GHz.** Coupling clock_rx into CKP and CKN through 0.3 pF instead of 0.15 pF, to lose less swing in front of the bus input stage, left the margin bench at 0 good phases at ss_hot and ss_cold (slave_delay_ps 336 and 346, release 0). It was not kept.
 - **Open: bus edges too slow for 3.83 GHz at the slow corners.** In copies of the margin deck at ss_hot (release 0, reltol 1e-4, trtol 7, 5 ps cap), the bus drivers of the extracted core were cut off and CLK and CLKB driven by complementary rail-to-rail sources with equal 10 to 90 % edges. The ring runs with the same retimer at 35 and 45 ps edges and loses the token at 60 and 80 ps, while the drawn bus gives 70 to 84 ps at ss_hot and 63 to 77 ps at ss_cold with a duty cycle of 0.47 to 0.52 and crossings within 10 ps. Duty and overlap are therefore not the cause. The bus must deliver about 45 ps edges at ss_hot, and none of the sizings above does.
