@@ -218,8 +218,12 @@ def corner_logs(folder):
 
 
 def predicted_log(path):
-    values = read_log_values(path, ["predicted_rms_ps", "predicted_merged_ps"])
-    return values["predicted_rms_ps"], values["predicted_merged_ps"]
+    """The predicted sigma, per finger and per set of parallel fingers, from the sensitivity bench's log or
+    from the model bench's, which makes the same terms at its corner."""
+    text = Path(path).read_text(errors="replace")
+    names = ["predicted_rms_ps", "predicted_merged_ps"] if "predicted_rms_ps" in text else ["edge_sigma_ps", "edge_sigma_merged_ps"]
+    values = read_log_values(path, names)
+    return values[names[0]], values[names[1]]
 
 
 def record(output, base, corners):
@@ -233,7 +237,7 @@ def record(output, base, corners):
         sampled = float(np.sqrt(np.mean(errors**2)))
         logs = sorted((base / "sensitivity").rglob(f"{corner}/command.log"))
         if len(logs) != 1:
-            raise ValueError(f"{base / 'sensitivity'}: {len(logs)} sensitivity logs at {corner}, one expected")
+            raise ValueError(f"{base / 'sensitivity'}: {len(logs)} sensitivity or model logs at {corner}, one expected")
         predicted, merged = predicted_log(logs[0])
         print(f"{corner}: random edge error over {len(samples)} seeds {sampled:.3f} ps, predicted {predicted:.3f} ps "
               f"({100 * (sampled / predicted - 1):+.0f} %), one draw per set of parallel fingers {merged:.3f} ps")

@@ -255,3 +255,18 @@ def test_random_errors_are_taken_against_the_nominal_run(tmp_path):
     (tmp_path / "short.log").write_text("rise0_ps = 0.1\n")
     with pytest.raises(Exception):
         random_errors(nominal, [tmp_path / "short.log"])
+
+
+def test_predicted_sigma_read_from_either_bench(tmp_path):
+    from moulin.edges import predicted_log
+
+    sensitivity = tmp_path / "sensitivity.log"
+    sensitivity.write_text("predicted_rms_ps = 0.5347\npredicted_merged_ps = 1.1885\n")
+    model = tmp_path / "model.log"
+    model.write_text("hrr3_997_db = 52.1\nedge_sigma_ps = 0.6\nedge_sigma_merged_ps = 1.2\n")
+    assert predicted_log(sensitivity) == (0.5347, 1.1885)
+    assert predicted_log(model) == (0.6, 1.2)
+    garbled = tmp_path / "garbled.log"
+    garbled.write_text("edge_sigma_ps = fast\n")
+    with pytest.raises(Exception):
+        predicted_log(garbled)
