@@ -24,6 +24,7 @@ MODELS = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.tech/
 EXTRACTED = ROOT / "build/extracted/lo_core.spice"
 LAYOUT = ROOT / "build/layout/lo_core.gds"
 SAMPLED = ROOT / "moulin/edge_sampled.csv"
+PARTS = 3
 
 HARMONICS = (1, 3, 5, 7, 9)
 BOLTZMANN = 1.380649e-23
@@ -588,26 +589,41 @@ def run_edges(folder, header, netlist, schematic=None):
     simulate(preset, "edges preset", compose("model_edges.sp", header, netlist, first=[EXTRACTED], replace_text=[(".param hold=0", ".param hold=1")]))
     shift, voltages = settled_state(preset / "settle.raw")
 
+    start = "\n".join(start_lines(voltages)) + "\n"
+    tshift = (".param tshift=0", f".param tshift={shift:.12e}")
     running = folder / "edges"
-    running.mkdir(parents=True, exist_ok=True)
-    (running / "edges_start.inc").write_text("\n".join(start_lines(voltages)) + "\n")
-    deck = compose("model_edges.sp", header, netlist, first=[EXTRACTED], replace_text=[(".param tshift=0", f".param tshift={shift:.12e}")])
-    runs = []
+    parts = [(running, compose("model_edges.sp", header, netlist, first=[EXTRACTED], replace_text=[tshift]), [])]
     if schematic:
         runs = sensitivity.plan(sensitivity.fingers(schematic, EXTRACTED))
-        # one ring period from the fifth clock edge is all that the slopes need. every tran opens a
-        # new plot, so the stop time is kept as a variable
-        lines = ["let tsense = 5*tclk", "print tsense", "let tshort = tsense + 9.5*tclk", 'set tshort = "$&tshort"']
-        lines += sensitivity.control_lines(runs, "xcore", " ".join([CLOCK] + PHASES), "1p $tshort 0 2p")
-        deck = deck.replace(".endc", "\n".join(lines) + "\n.endc", 1)
-    simulate(running, "edges", deck)
-    # ngspice keeps the first definition, so the extracted core must be the one it reports keeping
-    if not re.search(r"(?i)redefinition of \.subckt lo_core", (running / "run.err").read_text(errors="replace")):
-        raise ModelError(f"{running}/run.err: no sign that the extracted lo_core replaced the schematic")
-    if not schematic:
-        return []
-    values = read_log_values(running / "run.log", ["tsense", "vsupply"])
-    return sensitivity.terms(running, runs, values["tsense"], values["vsupply"], coefficients())
+        # the moved runs are shared among parallel decks, since they are most of the model's time; the
+        # other decks run one clock period in place of the nominal edges
+        for index in range(1, PARTS):
+            short = compose("model_edges.sp", header, netlist, first=[EXTRACTED], replace_text=[tshift, ("tran 1p $&tstop 0 2p", "tran 1p $&tclk 0 2p")])
+            parts.append((folder / f"edges_part{index}", short, []))
+        for index, (_, _, share) in enumerate(parts):
+            share.extend(runs[index::PARTS])
+    decks = []
+    for path, deck, share in parts:
+        path.mkdir(parents=True, exist_ok=True)
+        (path / "edges_start.inc").write_text(start)
+        if share:
+            # one ring period from the fifth clock edge is all that the slopes need. every tran opens a
+            # new plot, so the stop time is kept as a variable
+            lines = ["let tsense = 5*tclk", "print tsense", "let tshort = tsense + 9.5*tclk", 'set tshort = "$&tshort"']
+            lines += sensitivity.control_lines(share, "xcore", " ".join([CLOCK] + PHASES), "1p $tshort 0 2p")
+            deck = deck.replace(".endc", "\n".join(lines) + "\n.endc", 1)
+        decks.append((path, deck, share))
+    with ThreadPoolExecutor(len(decks)) as pool:
+        list(pool.map(lambda item: simulate(item[0], "edges", item[1]), decks))
+    terms = []
+    for path, _, share in decks:
+        # ngspice keeps the first definition, so the extracted core must be the one it reports keeping
+        if not re.search(r"(?i)redefinition of \.subckt lo_core", (path / "run.err").read_text(errors="replace")):
+            raise ModelError(f"{path}/run.err: no sign that the extracted lo_core replaced the schematic")
+        if share:
+            values = read_log_values(path / "run.log", ["tsense", "vsupply"])
+            terms += sensitivity.terms(path, share, values["tsense"], values["vsupply"], coefficients())
+    return terms
 
 
 SWITCH_DECK = """* switch threshold against length
