@@ -35,57 +35,53 @@ The master clock must run whenever EN is high, because a stopped clock loses the
 
 ## Results
 
-The figures below come from one whole `.ci/run` of commit 26d3f0a on a clean clone (`signoff run signoff/moulin_rx.toml` and `signoff run signoff/lo_core.toml`, seed 1 and mismatch samples 1 to 3). The whole-receiver benches simulate the block schematics, lo_core's without wire loads, because the extracted lo_core does not run at ss_hot and ss_cold (see lo_core below). The model rows take their LO edges from the extracted lo_core. A figure written as ≥ is a bound: the harmonic residual lay under the numerical floor of window A, and the bound is the wanted gain at the harmonic's own bin over that floor.
+The figures below come from one whole `.ci/run` of commit a57976c on a clean clone (`signoff run signoff/moulin_rx.toml` and `signoff run signoff/lo_core.toml`, seed 1 and mismatch samples 1 to 3). The whole-receiver benches simulate the block schematics, lo_core's without wire loads. The lo_core rows and the model's LO edges and edge sensitivities come from the extracted lo_core. A figure written as ≥ is a bound: the harmonic residual lay under the numerical floor of window A, and the bound is the wanted gain at the harmonic's own bin over that floor.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| conversion gain, I and Q (dB) | 28 to 34 | 31.25 | 30.01 | 30.64 | 32.39 |
-| HRR3 without mismatch, I / Q (dB) | ≥ 55 | 75.9 / 81.6 | 74.4 / 79.7 | 68.2 / ≥ 80.7 | 77.5 / 85.3 |
-| HRR5 without mismatch, I / Q (dB) | ≥ 55 | ≥ 80.6 / ≥ 82.5 | 79.6 / 76.1 | 67.0 / ≥ 74.2 | ≥ 84.5 / ≥ 80.7 |
-| wanted-tone loss under a −25 dBm blocker at fLO + 81.36 MHz (dB) | ≤ 1 | 0.002 | 0.003 | 0.022 | −0.009 |
-| numerical floor, window A's odd bins 7 to 15, I / Q (dBc) | ≤ −75 | −93.7 / −95.5 | −92.8 / −89.6 | −90.5 / −89.0 | −97.3 / −93.5 |
-| window B's unused bins, I / Q (dBc, printed only) | | −90.9 / −70.5 | −84.5 / −70.6 | −75.5 / −62.8 | −82.7 / −71.7 |
-| supply power, clock circuits included (mW) | ≤ 48 at tt | 26.90 | | | |
-| gain at 300 / 450 MHz LO (dB) | 28 to 34 at tt | 32.15 / 31.15 | | | |
+| conversion gain, I and Q (dB) | 28 to 34 | 31.25 | 30.04 | 30.65 | 32.39 |
+| HRR3 without mismatch, I / Q (dB) | ≥ 55 | 72.2 / 81.3 | 80.7 / 79.8 | 69.2 / 74.8 | 74.6 / 83.5 |
+| HRR5 without mismatch, I / Q (dB) | ≥ 55 | 79.3 / ≥ 80.4 | ≥ 80.9 / ≥ 78.4 | 69.0 / ≥ 73.9 | ≥ 79.3 / 77.0 |
+| wanted-tone loss under a −25 dBm blocker at fLO + 81.36 MHz (dB) | ≤ 1 | 0.002 | 0.000 | 0.021 | −0.007 |
+| numerical floor, window A's odd bins 7 to 15, I / Q (dBc) | ≤ −75 | −94.7 / −93.4 | −94.0 / −91.5 | −89.7 / −88.7 | −92.1 / −91.0 |
+| window B's unused bins, I / Q (dBc, printed only) | | −83.3 / −70.7 | −78.5 / −71.1 | −70.6 / −63.3 | −75.4 / −73.8 |
+| supply power, clock circuits included (mW) | ≤ 48 at tt | 31.77 | | | |
+| gain at 300 / 450 MHz LO (dB) | 28 to 34 at tt | 32.14 / 31.14 | | | |
 | TIA phase margin, differential / common mode (°) | ≥ 45 | 67.4 / 82.5 | 68.9 / 81.4 | 65.5 / 83.8 | 65.4 / 82.8 |
 | summing amplifier phase margin, differential / common mode (°) | ≥ 45 | 67.0 / 82.5 | 68.0 / 79.3 | 66.8 / 84.6 | 65.6 / 84.1 |
 | divider start-up, good phases at 4 release phases (schematic) | 8 | 8 | 8 | 8 | 8 |
 | output common-mode error after power-up (mV) | ≤ 30 | 9.6 | 10.1 | 7.7 | 8.9 |
 | LNTA current at the end of the ramp against its operating point (%) | ≤ 10 | 0.03 | 0.05 | 0.20 | 0.01 |
 | releases without one token, retimer search and 2 ps steps | 0 | 0 | 0 | 0 | 0 |
-| HRR3 / HRR5 at mismatch samples 1, 2, 3, worse of I and Q (dB) | ≥ 50 at tt | 65.7 / 70.9, **49.0** / **48.6**, 57.9 / 57.1 | | | |
-| HRR3 of the model against the transistors at samples 1, 2, 3 (dB) | ≤ 4 at tt | 1.80, 3.55, 3.93 | | | |
-| measured over predicted edge variance, mean of samples 1 to 3 | 0.49 to 1.69 at tt | 1.53 (0.47, 2.72, 1.41) | | | |
-| HRR3 / HRR5 in 997 of 1000 seeds (model) | ≥ 50 | **48.10** / **47.93** | no edges | no edges | **49.58** / **49.42** |
-| median over the 1000 seeds, HRR3 / HRR5 (model, printed only) | | 56.1 / 56.4 | | | 57.7 / 57.9 |
-| HRR3 / HRR5 without mismatch (model; project row on HRR3 at tt) | ≥ 55 | 70.9 / 75.7 | no edges | no edges | 74.0 / 75.0 |
-| DSB NF at 433.92 MHz, estimate from block .noise (model) | ≤ 8 | 7.94 | no edges | no edges | 7.03 |
-| rx_ctrl testbench, failures / unknown outputs | 0 / 0 | 0 / 0 | | | |
-| rx_ctrl flow, setup / hold slack (ns), violations | ≥ 0, ≥ 0, 0 | 28.31 / 0.107, 0 | | | |
+| HRR3 / HRR5 in 997 of 1000 seeds (model) | ≥ 50 | see below | not finished | **49.70** / 50.18 | **no figure** |
+| DSB NF at 433.92 MHz, estimate from block .noise (model) | ≤ 8 | see below | not finished | **8.49** | **no figure** |
+| HRR3 / HRR5 without mismatch (model) | ≥ 55 | see below | not finished | 67.5 / 71.4 | **no figure** |
+| predicted random edge error of the drawn core, one draw per finger / per device (model, ps) | | see below | not finished | 0.835 / 1.419 | **no figure** |
 
-The stretch rows of the transistors (HRR of 60 dB without mismatch) are met at every corner. Three figures lie above the ideal 41:29 staircase (78.4 dB for HRR3, 82.9 dB for HRR5) and several bounds reach it: Q HRR3 81.6 dB at tt, 79.7 dB at ss_hot and 85.3 dB at ff_cold, with the Q HRR3 bound at ss_cold and the I HRR5 bound at ff_cold. The staircase's own harmonic residuals are 1.2·10⁻⁴ and 0.7·10⁻⁴ of the fundamental. Untrimmed slot-weight deviations of the same order, from the group B to group A transconductance ratio (1.5001 in `bench/lnta_ac.sp` at every crossed corner) and from the combiner's rppd parasitics, add to them with either sign, and I and Q use different weight sets, so one output can land above the staircase while the other lands below. The whole-receiver solver setting also moves HRR figures by up to 6 dB (Simulation cost below), so figures this far above the limit say only that the rows hold with margin. The LNTA's own roll-off from fLO to 3fLO and 5fLO is under 0.03 dB (`bench/lnta_ac.sp`) and explains none of it.
+The stretch rows of the transistors (HRR of 60 dB without mismatch) are met at every corner. Three figures lie above the ideal 41:29 staircase (78.4 dB for HRR3, 82.9 dB for HRR5): Q HRR3 81.3 dB at tt, I and Q HRR3 80.7 and 79.8 dB at ss_hot and Q HRR3 83.5 dB at ff_cold. The staircase's own harmonic residuals are 1.2·10⁻⁴ and 0.7·10⁻⁴ of the fundamental. Untrimmed slot-weight deviations of the same order, from the group B to group A transconductance ratio (1.5001 in `bench/lnta_ac.sp` at every crossed corner) and from the combiner's rppd parasitics, add to them with either sign, and I and Q use different weight sets, so one output can land above the staircase while the other lands below. The whole-receiver solver setting also moves HRR figures by up to 6 dB (Simulation cost below), so figures this far above the limit say only that the rows hold with margin. The LNTA's own roll-off from fLO to 3fLO and 5fLO is under 0.03 dB (`bench/lnta_ac.sp`) and explains none of it.
 
-Mismatch sample 2 misses HRR3 by 1.0 dB and HRR5 by 1.4 dB, and the model's 997th seed misses 50 dB by about 2 dB at tt, both for the same cause. The LO edges deviate 1.24 ps rms at tt and 1.11 ps at ss_cold over 20 seeds of the schematic (`make edges`), predicted 1.13 and 1.32 ps from per-device sensitivities, against the 0.5 ps that the 997th seed at 50 dB needs. In the model the ring and LO-driver devices make 97.7 % of the harmonic residual power at tt (`make budget`). The largest terms are the pMOS length mismatch of the flip-flop output inverter, the LO inverter and the slave pass device, because at 0.13 µm the pMOS threshold moves about 4.6 mV per nm and the kit's 2 nm length mismatch does not shrink with area. The model agreed with the transistors on HRR3 within 3.9 dB at the three samples in that run, but a second whole CI run of identical decks (commit b1ee796) read 4.05 dB at sample 1, because the whole-receiver run at a mismatch sample does not repeat exactly (`doc/failures.md`), so model_agreement stands in `signoff/pending`, but the two channel runs with one LO edge delayed do not confirm its edge weights (`doc/edge_weights.md`).
+The kit draws its 2 nm length mismatch once per device instance, whatever the width, and Magic's extraction gives every gate finger of the drawn lo_core its own instance, so a drawn device of n fingers averages its length draw over n. The model bench therefore makes per-device LO edge sensitivities on the extracted core at its own corner and draws each device's length once per finger, and each switch unit's threshold and its length once per finger (about 1.36 mV per nm of length at the switch threshold, tt). Its draws are scaled up wherever `make edges` sampled a larger spread than predicted (`moulin/edge_sampled.csv`, generated by `python3 -m moulin.edges record`). The record holds ss_cold alone (0.852 ps sampled against 0.835 ps predicted, a factor of 1.02), because the sensitivity runs at tt and ss_hot were stopped for time in this session, so the model takes that factor at every corner. `make edges`, over 20 seeds of the extracted core against their nominal run (commit 4416b2a, whose lo_core netlist is the one of the CI run above), gave a random LO edge error of 0.450 ps at tt (18 seeds), 0.760 ps at ss_hot (20 seeds) and 0.852 ps at ss_cold (8 seeds), against 0.5 ps. The other seeds found no operating point (2 at tt, 4 at ss_cold) or released the ring with phase 0 high for 2 to 5 clock periods (8 at ss_cold), so the drawn core does not start from preset at every mismatch seed at ss_cold (edge_seeds in `signoff/pending`). At ss_cold the model bench of the CI run predicts 0.835 ps from the per-device sensitivities with one draw per finger, 2 % under the sample, and 1.419 ps with one draw per set of parallel fingers, the figure that a flow which merges fingers, or the schematic, would give. The largest term at the slow corners is the threshold of the flip-flop output nMOS (42 % of the variance at ss_cold), whose path to the switches one inverter would remove (one_inverter in `signoff/pending`).
 
-The model's NF is 7.94 dB at tt and 7.03 dB at ff_cold, against 8 dB, after the combiner's rppd units were halved twice, from 2 kΩ to 500 Ω (`doc/failures.md`). The TIAs make 37 % of the output noise at tt and the combiner 25 %, against the plan's allowance of 1.3 dB for both. The model's conversion gain lies 0.96 dB under the channel run's, which reads its NF high by up to that much. At ss_hot and ss_cold the model has no edges (below), so the nf row stays open.
+In this run the model bench gave figures at ss_cold only. At tt and ss_hot it passed its 45-minute limit, because `make edges` shared the machine with it, and at ff_cold one of its moved-device runs found no operating point, so the model has no figure there (pending). Since then the model bench shares its moved-device runs among three parallel decks (commit cc417a6), which a whole CI run has not timed yet. The agreement bench at the three mismatch samples had not finished when these notes were written, so `signoff/pending` keeps its earlier rows (model_agreement, hrr3_seeds, hrr5_seeds) and figures. At ss_cold the model's 997th seed gives 49.70 dB of HRR3 and 50.18 dB of HRR5 and an NF of 8.49 dB, so hrr3_mismatch and nf stay open. The NF rows and the model's gain against the channel's are the next piece of work.
 
-At ss_hot and ss_cold the drawn core does not run. Its retimer releases SET and SETB 150 to 300 ps after its clock edge, against a 144 ps half period, and the model's edge deck, which starts the extracted ring from one token with a settled clock receiver, shows that the drawn ring itself switches its stages 120 to 154 ps after the clock edge and misses edges. On the schematic every release of the sweep leaves one token at every corner (sampling points −60, −91, −102 and −46 ps at tt, ss_hot, ss_cold and ff_cold), which is why the whole-receiver benches keep the schematic lo_core.
-
-The clock path itself meets a 3.83 GHz master clock at every corner of the drawn core (`signoff sim signoff/lo_core.toml clock_gain`, rows in the table below). Each of clock_rx's two stages keeps a small-signal gain of at least 2.16, and CLK and CLKB swing rail to rail with edges of at most 65 ps and a crossing skew of at most 15 ps. Swings above one include the overshoot that the ring's gates couple onto the bus. What still fails at ss_hot and ss_cold is the ring, whose stages switch too late for a 144 ps half period. With a 400 ps clock period and a 16 ns run the same drawn core starts with 8 good phases at all four release phases at both corners (`signoff sim signoff/lo_core.toml startup --corner ss_hot,ss_cold --at tclk=400p --at tstop=16n`).
+The lo_core rows below are on the extracted core. At 3.47 GHz the drawn core now starts at every corner and release phase but one: at ss_hot and release 0.5 it leaves two adjacent tokens, because the retimer releases SET and SETB 168 to 177 ps after its clock edge there. A 5 ps step cap is kept in the start-up and margin decks, because with 20 ps the ring at ss_cold lost phases that it keeps at reltol 1e-4 (`doc/failures.md`). The clock path meets a 3.83 GHz master clock at every corner on the clock gain bench: each of clock_rx's two tail-free stages keeps a small-signal gain of at least 2.14, and CLK and CLKB swing rail to rail. Behind the real bus, though, the ring misses 3.83 GHz at ss_hot and ss_cold. In copies of the margin deck outside the sign-off, where ideal complementary sources of 35 or 45 ps edges drive CLK and CLKB, the same ring runs at ss_hot, and with 60 ps it does not, while the drawn bus gives 71 to 84 ps there. The retimer's release stays over the 100 ps budget at tt (113 ps) and at the slow corners.
 
 | lo_core, extracted (`signoff/lo_core.toml`) | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | DRC (kit deck), LVS (Magic and netgen), capacitance extraction | clean | pass | | | |
-| start-up, good phases at 4 release phases | 8 | 8 | **0** | **0** | 8 |
-| HRR3 / HRR5 of the nominal edge vector (dB) | ≥ 66 | 67.7 / 67.5 | not measured | not measured | 68.1 / 69.3 |
-| period-2 / period-4 parts of the stage delays (ps) | < 0.15 | 0.006 / 0.105 | not measured | not measured | 0.016 / 0.090 |
-| OVERLAP toggles with two adjacent tokens | ≥ 1 | **0** | **0** | 1 | 1 |
-| clock_rx stage gains at 3.83 GHz, first / second | ≥ 2 | 2.79 / 2.24 | 2.54 / 2.16 | 2.68 / 2.56 | 3.02 / 2.28 |
-| CLK and CLKB swing at 3.83 GHz, smaller of the two (fraction of the supply) | ≥ 0.9 | 1.05 | 1.03 | 1.06 | 1.05 |
-| slowest CLK or CLKB edge at 3.83 GHz, 10 to 90 % (ps) | ≤ 90 | 48.6 | 65.1 | 59.3 | 36.0 |
-| CLK to CLKB crossing skew at 3.83 GHz (ps) | ≤ 20 | 11.7 | 5.2 | 14.9 | 12.7 |
+| start-up, good phases at 4 release phases, 3.47 GHz | 8 | 8 | 8, 8, **0**, 8 | 8 | 8 |
+| start-up at 3.83 GHz, good phases at releases 0 and 0.5 | 8 | 8 | **0** | **0** | 8 |
+| CLK to the slowest slave node settled, 3.83 GHz (ps) | ≤ 100 | 77.7 | **321** | **317** | 58.0 |
+| retiming CLK edge to SET and SETB released, 3.83 GHz (ps) | ≤ 100 | **113.5** | **177.3** | **403.2** | 85.9 |
+| HRR3 / HRR5 of the nominal edge vector (dB) | ≥ 66 | 73.5 / 76.1 | **65.6** / 67.0 | **65.5** / 66.9 | 73.1 / 76.5 |
+| period-2 / period-4 parts of the stage delays (ps) | < 0.15 | 0.013 / 0.019 | 0.044 / 0.023 | 0.070 / 0.121 | 0.000 / 0.005 |
+| OVERLAP toggles with two adjacent tokens | ≥ 1 | 1 | **0** | **0** | 1 |
+| clock_rx stage gains at 3.83 GHz, first / second | ≥ 2 | 2.79 / 2.24 | 2.53 / 2.14 | 2.68 / 2.53 | 3.01 / 2.28 |
+| CLK and CLKB swing at 3.83 GHz, smaller of the two (fraction of the supply) | ≥ 0.9 | 1.04 | 0.98 | 1.03 | 1.05 |
+| slowest CLK or CLKB edge at 3.83 GHz, 10 to 90 % (ps) | ≤ 90 | 57.0 | 78.3 | 71.0 | 42.4 |
+| CLK to CLKB crossing skew at 3.83 GHz (ps) | ≤ 20 | 11.0 | 8.1 | 12.6 | 12.6 |
 
-The four planted faults of `tests/faults/` were caught in the same run: a ring stage without its preset device (divider_startup), a combiner string wired from the wrong TIA output (model HRR3 without mismatch 39.7 dB at tt), the RING count's lower bound one too high (ctrl_bench), and a switch unit drawn twice (LVS). `signoff/pending` lists every open row with its reason and figure, and every part that is not built yet. `doc/crossed_corners.md` gives each block's shortest bench at the crossed corners (`make crossed`). `doc/datasheet.md`, generated by `make datasheet` from the same run, gives every row at every corner with its source.
+The planted faults of `tests/faults/` (a ring stage without its preset device, a combiner string wired from the wrong TIA output, the RING count's lower bound one too high, and a switch unit drawn twice) were not reached in this run before these notes were written. `signoff/pending` lists every open row with its reason and figure, and every part that is not built yet. `doc/crossed_corners.md` gives each block's shortest bench at the crossed corners (`make crossed`). `doc/datasheet.md` was generated by `make datasheet` from the whole CI run of commit 26d3f0a and is not regenerated yet.
 
 ## Sign-off
 
@@ -126,7 +122,7 @@ Results of `make` targets land in `build/`, and every target that needs them ins
 |---|---|---|---|
 | `circuit/lnta.sp` | seven CG and inverter slices, 2:3:2, the CG gate replica and the inverter bias from VBL | 2.78 mA (`bench/lnta_ac.sp`, tt) | 4.0 mA |
 | `circuit/clock_rx.sp` | master-clock front end: 100 Ω termination, AC coupling, two tail-free gain stages on 800 Ω rppd loads, and the bus inputs biased by copies of the bus input inverter for a duty cycle near one half (schematic) | in the lo_core figure | 2.0 mA |
-| `circuit/lo_core.sp` | clock bus drivers, TSPC preset retimer, ring of 8 flip-flops, LO inverters, RING divider, overlap monitor, 48-switch mixer (112 unit switches), drawn | 10.75 mA with clock_rx (`bench/startup.sp`, tt, schematic) | 6 to 12 mA |
+| `circuit/lo_core.sp` | clock bus drivers, TSPC preset retimer whose second flop drives SETB, ring of 8 flip-flops, LO inverters, RING divider, overlap monitor, 48-switch mixer (112 unit switches), drawn | 11.87 mA with clock_rx (`bench/startup.sp`, tt, schematic), 13.42 mA extracted | 6 to 12 mA |
 | `circuit/tia.sp`, `circuit/ota.sp` | four TIAs, each an ota with R_F = 2.6 kΩ and C_F = 3.06 pF | 1.80 mA each (`bench/tia_ac.sp`, tt) | 2.0 mA each |
 | `circuit/combiner.sp` | 7:5:7 network of 500 Ω rppd units into two summing amplifiers | `bench/combiner_ac.sp` in the model bench (datasheet, Power) | 4.0 mA |
 | `circuit/bias.sp` | IBIAS mirrors (20 µA sinks), constant-gm reference on a 2 kΩ rppd with its start-up, VDD/4 and VDD/2 references | 34.7 µA in each reference branch, 0.14 mA in the dividers (`bench/bias_op.sp`, tt) | 0.3 mA |
