@@ -615,14 +615,14 @@ def run_edges(folder, header, netlist, schematic=None):
         decks.append((path, deck, share))
     with ThreadPoolExecutor(len(decks)) as pool:
         list(pool.map(lambda item: simulate(item[0], "edges", item[1]), decks))
-    terms = []
+    terms, kit = [], coefficients()
     for path, _, share in decks:
         # ngspice keeps the first definition, so the extracted core must be the one it reports keeping
         if not re.search(r"(?i)redefinition of \.subckt lo_core", (path / "run.err").read_text(errors="replace")):
             raise ModelError(f"{path}/run.err: no sign that the extracted lo_core replaced the schematic")
         if share:
             values = read_log_values(path / "run.log", ["tsense", "vsupply"])
-            terms += sensitivity.terms(path, share, values["tsense"], values["vsupply"], coefficients())
+            terms += sensitivity.terms(path, share, values["tsense"], values["vsupply"], kit)
     return terms
 
 
