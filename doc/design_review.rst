@@ -334,3 +334,9 @@ and the agreement bench at eight seeds. A second reading of the changed plan fol
      - The model bench makes its edge sensitivities at its corner from the netlist that it simulates.
      - ``model`` at every corner (the committed table is gone), and ``agreement``, which computes its
        predicted sigma for the schematic's one draw per device from the same step.
+   * - R26
+     - At ss_cold half the sampled dies keep no single token after preset, which the model's edge
+       draws cannot show.
+     - blocks binding rows
+     - Start-up from preset over mismatch seeds at every corner.
+     - Not covered yet (``signoff/pending``, edge_seeds).
