@@ -35,7 +35,7 @@ The master clock's level matters at ss_hot (ss, 1.14 V, 85 °C): with a sine of 
 
 ## Results
 
-The figures below come from one whole `.ci/run` of commit a57976c on a clean clone (`signoff run signoff/moulin_rx.toml` and `signoff run signoff/lo_core.toml`, seed 1 and mismatch samples 1 to 3). The whole-receiver benches simulate the block schematics, lo_core's without wire loads. The lo_core rows and the model's LO edges and edge sensitivities come from the extracted lo_core. A figure written as ≥ is a bound: the harmonic residual lay under the numerical floor of window A, and the bound is the wanted gain at the harmonic's own bin over that floor.
+The figures below come from one whole `.ci/run` of commit a57976c on a clean clone (`signoff run signoff/moulin_rx.toml` and `signoff run signoff/lo_core.toml`, seed 1 and mismatch samples 1 to 3). The whole `.ci/run` of commit 2f6fc37 on a clean clone, with the same netlists, gave every transistor and lo_core figure of the two tables again to the digits printed here, and the model rows marked ¹ come from it. The whole-receiver benches simulate the block schematics, lo_core's without wire loads. The lo_core rows and the model's LO edges and edge sensitivities come from the extracted lo_core. A figure written as ≥ is a bound: the harmonic residual lay under the numerical floor of window A, and the bound is the wanted gain at the harmonic's own bin over that floor.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -56,18 +56,18 @@ The figures below come from one whole `.ci/run` of commit a57976c on a clean clo
 | HRR3 / HRR5 at mismatch samples 1, 2, 3, worse of I and Q (dB) | ≥ 50 at tt | 58.4 / 60.4, 66.9 / 69.5, 60.6 / 62.2 | | | |
 | HRR3 of the model against the transistors at samples 1, 2, 3 (dB) | ≤ 4 at tt | **8.60**, **11.98**, 3.48 | | | |
 | measured over predicted edge variance, mean of samples 1 to 3 | 0.49 to 1.69 at tt | 0.86 (0.99, 0.75, 0.85) | | | |
-| HRR3 / HRR5 in 997 of 1000 seeds (model) | ≥ 50 | 54.03 / 55.01 ¹ | not finished | **fails**, the ring does not start at 8 of 16 sampled seeds (49.70 / 50.18 dB from the model without them) | **no figure** |
-| DSB NF at 433.92 MHz, estimate from block .noise (model) | ≤ 8 | 7.94 ¹ | not finished | **8.49** | **no figure** |
-| HRR3 / HRR5 without mismatch (model) | ≥ 55 | 73.3 / 84.8 ¹ | not finished | 67.5 / 71.4 | **no figure** |
-| predicted random edge error of the drawn core, one draw per finger / per device (model, ps) | | 0.458 / 1.093 ¹ | not finished | 0.835 / 1.419 | **no figure** |
+| HRR3 / HRR5 in 997 of 1000 seeds (model) | ≥ 50 | 54.09 / 55.07 ¹ | not finished | **fails**, the ring does not start at 8 of 16 sampled seeds (48.81 / 50.20 dB from the model without them ¹) | **no figure** |
+| DSB NF at 433.92 MHz, estimate from block .noise (model) | ≤ 8 | 7.94 ¹ | not finished | **8.49** ¹ | **no figure** |
+| HRR3 / HRR5 without mismatch (model) | ≥ 55 | 73.3 / 84.8 ¹ | not finished | 67.5 / 71.4 ¹ | **no figure** |
+| predicted random edge error of the drawn core, one draw per finger / per device (model, ps) | | 0.458 / 1.093 ¹ | not finished | 0.834 / 1.419 ¹ | **no figure** |
 
-¹ From `signoff sim signoff/moulin_rx.toml model --corner tt` on commit 40809e4 (the same netlists as the CI run, with the model's moved-device runs in three parallel decks), because the CI run's model bench at tt passed its time limit.
+¹ From the model bench of the whole `.ci/run` of commit 2f6fc37, which shares its moved-device runs among three parallel decks. In that run and in the run of a57976c the model bench passed its 45-minute limit at ss_hot, and at ff_cold a moved-device run failed (no operating point in the run of a57976c, a failed transient in the run of 2f6fc37).
 
 The stretch rows of the transistors (HRR of 60 dB without mismatch) are met at every corner. Three figures lie above the ideal 41:29 staircase (78.4 dB for HRR3, 82.9 dB for HRR5): Q HRR3 81.3 dB at tt, I and Q HRR3 80.7 and 79.8 dB at ss_hot and Q HRR3 83.5 dB at ff_cold. The staircase's own harmonic residuals are 1.2·10⁻⁴ and 0.7·10⁻⁴ of the fundamental. Untrimmed slot-weight deviations of the same order, from the group B to group A transconductance ratio (1.5001 in `bench/lnta_ac.sp` at every crossed corner) and from the combiner's rppd parasitics, add to them with either sign, and I and Q use different weight sets, so one output can land above the staircase while the other lands below. The whole-receiver solver setting also moves HRR figures by up to 6 dB (Simulation cost below), so figures this far above the limit say only that the rows hold with margin. The LNTA's own roll-off from fLO to 3fLO and 5fLO is under 0.03 dB (`bench/lnta_ac.sp`) and explains none of it.
 
-The kit draws its 2 nm length mismatch once per device instance, whatever the width, and Magic's extraction gives every gate finger of the drawn lo_core its own instance, so a drawn device of n fingers averages its length draw over n. The model bench therefore makes per-device LO edge sensitivities on the extracted core at its own corner and draws each device's length once per finger, and each switch unit's threshold and its length once per finger (about 1.36 mV per nm of length at the switch threshold, tt). Its draws are scaled up wherever `make edges` sampled a larger spread than predicted (`moulin/edge_sampled.csv`, generated by `python3 -m moulin.edges record`). The record holds ss_cold alone (0.852 ps sampled against 0.835 ps predicted, a factor of 1.02), because the sensitivity runs at tt and ss_hot were stopped for time in this session, so the model takes that factor at every corner. `make edges`, over 20 seeds of the extracted core against their nominal run (commit 4416b2a, whose lo_core netlist is the one of the CI run above), gave a random LO edge error of 0.450 ps at tt (18 seeds), 0.760 ps at ss_hot (20 seeds) and 0.852 ps at ss_cold (8 seeds), against 0.5 ps. The other seeds found no operating point (2 at tt, 4 at ss_cold) or released the ring with phase 0 high for 2 to 5 clock periods (8 at ss_cold), so the drawn core does not start from preset at about half the sampled dies at ss_cold (edge_seeds in `signoff/pending`). A whole receiver at such a seed does nothing useful there: every LO phase's high time grows each turn of the ring until all eight are high. A static draw fails the same way at every retry, so rx_ctrl's re-preset does not recover such a die. At ss_cold the model bench of the CI run predicts 0.835 ps from the per-device sensitivities with one draw per finger, 2 % under the sample, and 1.419 ps with one draw per set of parallel fingers, the figure that a flow which merges fingers, or the schematic, would give. The largest term at the slow corners is the threshold of the flip-flop output nMOS (42 % of the variance at ss_cold), whose path to the switches one inverter would remove (one_inverter in `signoff/pending`).
+The kit draws its 2 nm length mismatch once per device instance, whatever the width, and Magic's extraction gives every gate finger of the drawn lo_core its own instance, so a drawn device of n fingers averages its length draw over n. The model bench therefore makes per-device LO edge sensitivities on the extracted core at its own corner and draws each device's length once per finger, and each switch unit's threshold and its length once per finger (about 1.36 mV per nm of length at the switch threshold, tt). Its draws are scaled up wherever `make edges` sampled a larger spread than predicted (`moulin/edge_sampled.csv`, generated by `python3 -m moulin.edges record`). The record holds ss_cold alone (0.852 ps sampled against 0.835 ps predicted, a factor of 1.02), because the sensitivity runs at tt and ss_hot were stopped for time in this session, so the model takes that factor at every corner. `make edges`, over 20 seeds of the extracted core against their nominal run (commit 4416b2a, whose lo_core netlist is the one of the CI run above), gave a random LO edge error of 0.450 ps at tt (18 seeds), 0.760 ps at ss_hot (20 seeds) and 0.852 ps at ss_cold (8 seeds), against 0.5 ps. The other seeds found no operating point (2 at tt, 4 at ss_cold) or released the ring with phase 0 high for 2 to 5 clock periods (8 at ss_cold), so the drawn core does not start from preset at about half the sampled dies at ss_cold (edge_seeds in `signoff/pending`). A whole receiver at such a seed does nothing useful there: every LO phase's high time grows each turn of the ring until all eight are high. A static draw fails the same way at every retry, so rx_ctrl's re-preset does not recover such a die. At ss_cold the model bench of the run of 2f6fc37 predicts 0.834 ps from the per-device sensitivities with one draw per finger, 2 % under the sample, and 1.419 ps with one draw per set of parallel fingers, the figure that a flow which merges fingers, or the schematic, would give. The largest term at the slow corners is the threshold of the flip-flop output nMOS (42 % of the variance at ss_cold), whose path to the switches one inverter would remove (one_inverter in `signoff/pending`).
 
-In this run the model bench gave figures at ss_cold only. At tt and ss_hot it passed its 45-minute limit, because `make edges` shared the machine with it, and at ff_cold one of its moved-device runs found no operating point, so the model has no figure there (pending). Since then the model bench shares its moved-device runs among three parallel decks (commit cc417a6), which a whole CI run has not timed yet. The whole-receiver mismatch samples now meet 50 dB at all three seeds (58.4, 66.9 and 60.6 dB of HRR3 at worst), and the measured edge variance lies within the predicted one for the schematic's one draw per device. The model misses the transistors' HRR3 by 8.6 and 12.0 dB at samples 1 and 2, so model_agreement stays open, and the further-seed comparison and the model's switch-unit terms at a seed are the next piece of work. At ss_cold the drawn core did not start from preset at 8 of the 16 seeds of `make edges` that simulated, so hrr3_mismatch and hrr5_mismatch fail there whatever the model's figure (49.70 and 50.18 dB at the 997th seed), which leaves those seeds out, because the model draws LO edges and cannot show a ring that loses its token. The model's NF of 8.49 dB at ss_cold keeps nf open. The NF rows and the model's gain against the channel's are the next piece of work.
+In the run of 2f6fc37, with nothing else on the machine, the model bench took 42.2 CPU minutes at tt and 33.8 at ss_cold, and did not finish at ss_hot within its 45 minutes (ci_cost in `signoff/pending`). The whole-receiver mismatch samples now meet 50 dB at all three seeds (58.4, 66.9 and 60.6 dB of HRR3 at worst), and the measured edge variance lies within the predicted one for the schematic's one draw per device. The model misses the transistors' HRR3 by 8.6 and 12.0 dB at samples 1 and 2, so model_agreement stays open, and the further-seed comparison and the model's switch-unit terms at a seed are the next piece of work. At ss_cold the drawn core did not start from preset at 8 of the 16 seeds of `make edges` that simulated, so hrr3_mismatch and hrr5_mismatch fail there whatever the model's figure (48.81 and 50.20 dB at the 997th seed), which leaves those seeds out, because the model draws LO edges and cannot show a ring that loses its token. The model's NF of 8.49 dB at ss_cold keeps nf open. The NF rows and the model's gain against the channel's are the next piece of work.
 
 The lo_core rows below are on the extracted core. At 3.47 GHz the drawn core now starts at every corner and release phase but one: at ss_hot and release 0.5 it leaves two adjacent tokens, because the retimer releases SET and SETB 168 to 177 ps after its clock edge there. A 5 ps step cap is kept in the start-up and margin decks, because with 20 ps the ring at ss_cold lost phases that it keeps at reltol 1e-4 (`doc/failures.md`). The clock path meets a 3.83 GHz master clock at every corner on the clock gain bench: each of clock_rx's two tail-free stages keeps a small-signal gain of at least 2.14, and CLK and CLKB swing rail to rail. Behind the real bus, though, the ring misses 3.83 GHz at ss_hot and ss_cold. In copies of the margin deck outside the sign-off, where ideal complementary sources of 35 or 45 ps edges drive CLK and CLKB, the same ring runs at ss_hot, and with 60 ps it does not, while the drawn bus gives 71 to 84 ps there. The retimer's release stays over the 100 ps budget at tt (113 ps) and at the slow corners.
 
@@ -86,7 +86,7 @@ The lo_core rows below are on the extracted core. At 3.47 GHz the drawn core now
 | slowest CLK or CLKB edge at 3.83 GHz, 10 to 90 % (ps) | ≤ 90 | 57.0 | 78.3 | 71.0 | 42.4 |
 | CLK to CLKB crossing skew at 3.83 GHz (ps) | ≤ 20 | 11.0 | 8.1 | 12.6 | 12.6 |
 
-The planted faults of `tests/faults/` (a ring stage without its preset device, a combiner string wired from the wrong TIA output, the RING count's lower bound one too high, and a switch unit drawn twice) were not reached in this run before these notes were written. `signoff/pending` lists every open row with its reason and figure, and every part that is not built yet. `doc/crossed_corners.md` gives each block's shortest bench at the crossed corners (`make crossed`). `doc/datasheet.md` was generated by `make datasheet` from the whole CI run of commit 26d3f0a and is not regenerated yet.
+The planted faults of `tests/faults/` (a ring stage without its preset device, a combiner string wired from the wrong TIA output, the RING count's lower bound one too high, and a switch unit drawn twice) were each caught in the whole `.ci/run` of commit 2f6fc37: the first by divider_startup, the second by model_hrr3_nominal, the third by ctrl_bench and the fourth by lo_core's LVS. `signoff/pending` lists every open row with its reason and figure, and every part that is not built yet. `doc/crossed_corners.md` gives each block's shortest bench at the crossed corners (`make crossed`). `doc/datasheet.md` was generated by `make datasheet` from the whole CI run of commit 26d3f0a, the circuit has changed since, and the tables above replace its figures, as its first paragraph says. `make datasheet` could not regenerate it from the run of 2f6fc37, because it stops where a corner's model bench left neither figures nor an error, as at ss_hot there.
 
 ## Sign-off
 
@@ -161,7 +161,7 @@ The lo_core decks (`signoff/lo_core.toml`) use the same loose tolerances with KL
 | powerup, tia_loop, sum_loop, ctrl_bench | 13 | 1.4 at most |
 | faults (16 start-up runs, the model at tt, the testbench, a layout and LVS) | 4 | 3.9 minutes of wall time in all |
 
-The whole `.ci/run` of commit 26d3f0a took 31.8 wall minutes and 206.9 CPU minutes on 8 cores, against the aim of 30 minutes and 200 CPU minutes, so a 2-core machine would need close to two hours. The whole-receiver benches simulate the lo_core schematic, because the extracted core makes them about six times slower: 12 ns of the tt channel deck took 496 CPU-seconds with an extracted lo_core (a trial version with a larger control band) against 78 with the schematic. A `make ready` run at tt, outside CI and before the combiner units were halved, took 32 CPU minutes, and READY rose at 739 ns.
+The whole `.ci/run` of commit 26d3f0a took 31.8 wall minutes and 206.9 CPU minutes on 8 cores. That of commit 2f6fc37 took 96.3 wall minutes and 545.3 CPU minutes on 8 cores with nothing else on the machine, over the project's aim of 80 minutes, so a 2-core machine would not finish it (ci_cost in `signoff/pending`). The whole-receiver benches simulate the lo_core schematic, because the extracted core makes them about six times slower: 12 ns of the tt channel deck took 496 CPU-seconds with an extracted lo_core (a trial version with a larger control band) against 78 with the schematic. A `make ready` run at tt, outside CI and before the combiner units were halved, took 32 CPU minutes, and READY rose at 739 ns.
 
 ## Files
 
